@@ -1,9 +1,15 @@
 * cmfb: resistive sensing, PMOS error pair onto the OTA's sinks
 .subckt cmfb vdd vss outp outn vcm cmc ib
 
-* sense network, 48 kOhm a side
-xrs1 outp sense vss sky130_fd_pr__res_high_po w=1 l=147
-xrs2 outn sense vss sky130_fd_pr__res_high_po w=1 l=147
+* sense network, 48 kOhm a side in four segments
+xrs1_1 outp s1_1 vss sky130_fd_pr__res_high_po w=0.69 l=24.43
+xrs1_2 s1_1 s1_2 vss sky130_fd_pr__res_high_po w=0.69 l=24.43
+xrs1_3 s1_2 s1_3 vss sky130_fd_pr__res_high_po w=0.69 l=24.43
+xrs1_4 s1_3 sense vss sky130_fd_pr__res_high_po w=0.69 l=24.43
+xrs2_1 outn s2_1 vss sky130_fd_pr__res_high_po w=0.69 l=24.43
+xrs2_2 s2_1 s2_2 vss sky130_fd_pr__res_high_po w=0.69 l=24.43
+xrs2_3 s2_2 s2_3 vss sky130_fd_pr__res_high_po w=0.69 l=24.43
+xrs2_4 s2_3 sense vss sky130_fd_pr__res_high_po w=0.69 l=24.43
 * feed-forward, 0.5 pF each, well above the error pair's 0.1 pF of gate so
 * that the sense node adds no lag near the crossover
 xcs1 outp sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -31,13 +31,16 @@ xm8 outn x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 
 xm9 outp ib vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1
 xm10 outn ib vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1
 
-* Miller compensation, 4.6 pF and about 610 Ohm, set at ff, -40 C, code 15
-xcc1 zp outp sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-xcc2 zn outn sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-xrz1 x1 zp vss sky130_fd_pr__res_high_po w=2 l=2.5
-xrz2 x2 zn vss sky130_fd_pr__res_high_po w=2 l=2.5
-
-* estimated wire loads, dropped once the core is extracted
-cw_x1 x1 vss 15f
-cw_x2 x2 vss 15f
+* Miller compensation, 4.6 pF and about 610 Ohm, set at ff, -40 C, code 15.
+* Each capacitor is four 24 um units, the largest that the MIM unit allows.
+xcc1a zp outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc1b zp outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc1c zp outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc1d zp outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc2a zn outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc2b zn outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc2c zn outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc2d zn outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xrz1 x1 zp vss sky130_fd_pr__res_high_po w=2.85 l=4.07
+xrz2 x2 zn vss sky130_fd_pr__res_high_po w=2.85 l=4.07
 .ends ota

@@ -15,15 +15,33 @@ xside_p vdd vss inn outp gain_trim0 gain_trim1 gain_trim2 gain_trim3 trim_b0 tri
 
 * one side: main resistor plus four binary branches, switched at the virtual ground
 .subckt rfb_side vdd vss in out t0 t1 t2 t3 tb0 tb1 tb2 tb3
-* 1255 Ohm: code 0 gives +25 % and code 15 gives -13 %
-xr in out vss sky130_fd_pr__res_high_po w=2 l=6.5
+* 1255 Ohm in four segments, interdigitated with the other side's:
+* code 0 gives +25 % and code 15 gives -13 %
+xr_1 in r1 vss sky130_fd_pr__res_high_po w=5.73 l=4.26
+xr_2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=4.26
+xr_3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=4.26
+xr_4 r3 out vss sky130_fd_pr__res_high_po w=5.73 l=4.26
 
-* branches of 41.7, 20.8, 10.4 and 5.2 kOhm with their switches, 24 uS
-* (2.4 %) a step
-xr0 out b0 vss sky130_fd_pr__res_high_po w=1 l=123.35
-xr1 out b1 vss sky130_fd_pr__res_high_po w=1 l=61.07
-xr2 out b2 vss sky130_fd_pr__res_high_po w=1 l=29.97
-xr3 out b3 vss sky130_fd_pr__res_high_po w=1 l=14.4
+* branches of 41.7, 20.8, 10.4 and 5.2 kOhm, built from 5.06 kOhm units so
+* that both sides' 30 units interdigitate; 24 uS (2.4 %) a step
+xr0_1 out b0_1 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr0_2 b0_1 b0_2 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr0_3 b0_2 b0_3 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr0_4 b0_3 b0_4 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr0_5 b0_4 b0_5 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr0_6 b0_5 b0_6 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr0_7 b0_6 b0_7 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr0_8 b0_7 b0 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+
+xr1_1 out b1_1 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr1_2 b1_1 b1_2 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr1_3 b1_2 b1_3 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr1_4 b1_3 b1 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+
+xr2_1 out b2_1 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+xr2_2 b2_1 b2 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
+
+xr3_1 out b3 vss sky130_fd_pr__res_high_po w=0.69 l=9.62
 
 * switch widths scale with the branch so that each sees the same share of on-resistance
 xmn0 b0 t0 in vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -3,11 +3,4 @@
 xota vdd vss inp inn ota_outp ota_outn cmc ib_ota ota
 xcmfb vdd vss outp outn vcm cmc ib_cmfb cmfb
 xrfb vdd vss inp inn outp outn gain_trim0 gain_trim1 gain_trim2 gain_trim3 rfb
-
-* estimated wire loads, dropped once the core is extracted
-cw_inp inp vss 30f
-cw_inn inn vss 30f
-cw_outp outp vss 40f
-cw_outn outn vss 40f
-cw_cmc cmc vss 10f
 .ends tia_core
