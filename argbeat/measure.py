@@ -163,13 +163,15 @@ def _first_at_or_below(log_f, level_db, reference_log_f, reference_db, upward):
     return x[k - 1] + (x[k] - x[k - 1]) * y[k - 1] / (y[k - 1] - y[k])
 
 
-def ac_band(freq, z, mid_hz=1e6, drop_db=3.0):
-    """Mid-band transimpedance and the two edges drop_db under it."""
+def ac_band(freq, z, mid_hz=1e6, drop_db=3.0, band_hz=(100e3, 20e6)):
+    """Mid-band transimpedance, the two edges drop_db under it, the values at
+    the band's ends and the highest point below the band against mid-band."""
     freq = check_scale(freq, np.real(z), np.imag(z))
     if freq[0] <= 0:
         raise MeasureError("frequencies must be positive")
-    if not freq[0] <= mid_hz <= freq[-1]:
-        raise MeasureError(f"sweep {freq[0]:g} Hz to {freq[-1]:g} Hz misses {mid_hz:g} Hz")
+    for needed in (mid_hz, *band_hz):
+        if not freq[0] <= needed <= freq[-1]:
+            raise MeasureError(f"sweep {freq[0]:g} Hz to {freq[-1]:g} Hz misses {needed:g} Hz")
     magnitude = np.abs(z)
     if np.any(magnitude == 0):
         raise MeasureError("transimpedance is exactly zero somewhere in the sweep")
@@ -188,10 +190,16 @@ def ac_band(freq, z, mid_hz=1e6, drop_db=3.0):
     if high is None:
         raise MeasureError(f"no upper -{drop_db:g} dB edge in the sweep "
                            f"(it stops at {freq[-1]:g} Hz)")
+
+    band_low, band_high = (np.interp(np.log10(f), log_f, db) for f in band_hz)
+    below = np.concatenate((db[freq < band_hz[0]], [band_low]))
     return {
         "zmid_kohm": 10 ** (mid_db / 20.0) / 1e3,
         "flow_khz": 10 ** low / 1e3,
         "fhigh_mhz": 10 ** high / 1e6,
+        "z_100k_kohm": 10 ** (band_low / 20.0) / 1e3,
+        "z_20m_kohm": 10 ** (band_high / 20.0) / 1e3,
+        "peak_pct": 100.0 * (10 ** ((np.max(below) - mid_db) / 20.0) - 1.0),
     }
 
 

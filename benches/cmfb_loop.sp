@@ -1,5 +1,5 @@
 * cmfb_loop: common-mode loop gain, the same probe pair driven in phase
-.include core_loop.inc
+.include channel_loop.inc
 
 .control
 op

@@ -1,30 +1,4 @@
-* bench harness: references, trim bits, mixer model and ADC load
-* vcm from the ADC, the reference current, and the trim bits as CMOS levels,
-* each through its source impedance
-* With power_up = 1 (the startup bench) they ramp with the supply over 10 us.
-.param power_up=0
-vvcm vcm_source 0 dc {vdd/2} pwl(0 {vdd/2*(1-power_up)} 10u {vdd/2})
-rvcm vcm_source vcm 1k
+* bench harness: the core's ports and the 10 uA reference of the bias tree
+.include ports.inc
 iref 0 ibias dc 10u pwl(0 {10u*(1-power_up)} 10u 10u)
 rref ibias 0 10meg
-* The bits follow vdd so that they ramp with it; the trim search sets the gains.
-etrim0 trim0_source 0 vdd 0 0
-etrim1 trim1_source 0 vdd 0 0
-etrim2 trim2_source 0 vdd 0 0
-etrim3 trim3_source 0 vdd 0 1
-rtrim0 trim0_source gain_trim0 1k
-rtrim1 trim1_source gain_trim1 1k
-rtrim2 trim2_source gain_trim2 1k
-rtrim3 trim3_source gain_trim3 1k
-
-* mixer: 2 kOhm differential, 1 pF a side; its own noise is excluded
-rmixer inp inn 2k noisy=0
-cmixer_p inp 0 1p
-cmixer_n inn 0 1p
-
-* ADC load
-cadc outp outn 2p
-
-* the trim search reads the corner's temperature here
-btemp tsense 0 v=temper
-rtemp tsense 0 1meg

@@ -1,5 +1,5 @@
 * ota_loop: differential loop gain through the feedback network, probe pair in antiphase
-.include core_loop.inc
+.include channel_loop.inc
 
 .control
 op

@@ -66,7 +66,7 @@ The plan of argbeat-tia was read against its requirements before any design work
      - Once the core is extracted it is one flat subcircuit, so no deck could break the OTA or CMFB loop inside it.
      - blocks a row
      - tia_core brings the OTA outputs out on ota_outp and ota_outn, apart from outp and outn, and tia joins them. The loop benches build the channel from tia_core, servo and bias with the probes in those joins.
-     - ota_loop and cmfb_loop (``benches/core_loop.inc``).
+     - ota_loop and cmfb_loop (``benches/channel_loop.inc``).
    * - R12
      - Two targets one range cell apart cannot be told apart through a Hann window, and off-centre bins add scalloping.
      - weakens a check

@@ -180,6 +180,42 @@ def test_ac_band_edges():
     assert figures["fhigh_mhz"] == pytest.approx(40, rel=0.01)
 
 
+def resonant_band(freq, z0, low_hz, quality, high_hz):
+    s = 1j * freq / low_hz
+    return z0 * s**2 / (s**2 + s / quality + 1) / (1 + 1j * freq / high_hz)
+
+
+def test_ac_band_ends_and_peak_below_the_band():
+    # A high-pass of Q = 1 peaks at Q / sqrt(1 - 1 / 4Q^2) = 1.1547 times
+    # mid-band, at 1.414 times its corner.
+    freq = np.logspace(2, 9, 701)
+    function = lambda f: resonant_band(f, 2000, 20e3, 1.0, 40e6)
+    figures = measure.ac_band(freq, function(freq))
+    mid = abs(function(1e6))
+    assert figures["z_100k_kohm"] == pytest.approx(abs(function(1e5)) / 1e3, rel=1e-4)
+    assert figures["z_20m_kohm"] == pytest.approx(abs(function(2e7)) / 1e3, rel=1e-4)
+    assert figures["z_20m_kohm"] == pytest.approx(2000 / np.sqrt(1.25) / 1e3, rel=1e-3)
+    assert figures["peak_pct"] == pytest.approx(100 * (1.1547 * 2000 / mid - 1), abs=0.05)
+
+
+def test_ac_band_peak_is_negative_for_a_flat_high_pass():
+    freq = np.logspace(2, 9, 351)
+    function = lambda f: band_pass(f, 2000, 20e3, 40e6)
+    figures = measure.ac_band(freq, function(freq))
+    assert figures["peak_pct"] == pytest.approx(100 * (abs(function(1e5)) / abs(function(1e6)) - 1),
+                                                rel=1e-3)
+    assert figures["peak_pct"] < -1.8
+
+
+def test_ac_band_needs_the_band_ends_in_the_sweep():
+    freq = np.logspace(4, 7.2, 200)
+    with pytest.raises(MeasureError):
+        measure.ac_band(freq, band_pass(freq, 2000, 20e3, 40e6))
+    freq = np.logspace(5.1, 9, 200)
+    with pytest.raises(MeasureError):
+        measure.ac_band(freq, band_pass(freq, 2000, 2e3, 40e6))
+
+
 def test_ac_band_takes_the_edges_nearest_mid_band():
     freq = np.array([1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
     db = np.array([0, 20, 0, 20, 20, 20, 0, 20])

@@ -159,7 +159,8 @@ def test_ac_command(tmp_path):
     freq, z = ac_record()
     write_table(tmp_path / "ac.txt", ["frequency", "zr", "zi"], freq, z.real, z.imag)
     values = figures(run_post(tmp_path, "ac"))
-    assert list(values) == ["zmid_kohm", "flow_khz", "fhigh_mhz"]
+    assert list(values) == ["zmid_kohm", "flow_khz", "fhigh_mhz", "z_100k_kohm", "z_20m_kohm",
+                            "peak_pct"]
     assert values["zmid_kohm"] == pytest.approx(2.0, rel=1e-3)
     assert values["flow_khz"] == pytest.approx(20, rel=5e-3)
     assert values["fhigh_mhz"] == pytest.approx(40, rel=5e-3)

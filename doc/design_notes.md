@@ -50,3 +50,19 @@ The servo was first sized in its own scratch testbench, an ideal model of the TI
 | common-mode part of the injected current | ≤ 5 µA | 69 µA for about 30 µs | power-up, while vint still lags vref |
 
 Most of the servo's noise comes from Gm2 and its 1.4 kΩ degeneration, which is near the floor for a 0.25 mS stage, and a smaller Gm2 would cost correction range at 1.62 V. The common-mode current during power-up flows while the CMFB is still bringing the outputs up, and the startup bench settles in 59.7 µs at ss_cold with it.
+
+## Crossed corners
+
+Before drawing, each block's shortest bench was run once at the crossings that the specification's ranges allow, beyond the three locked corners: `signoff sim` of a scratch configuration holding the locked limits with these seven corners added (not committed), on the schematic with the drawable passives (commit 5b59fe5), one bench and corner a run. The blocks are covered by ota_loop (OTA), cmfb_loop and startup (CMFB), servo_loop (servo), power (bias) and ac (feedback network and trim), and the channel bench runs the whole chain. Benches with both temperature ends run at -40 and 125 °C whatever the corner's own temperature, and the table gives the worse of the two.
+
+| corner | process, vdd, temp, res and cap | trim code | Z at 1 MHz, kΩ | lower edge, kHz | upper edge, MHz | OTA margin, ° | CMFB margin, ° | servo margin, ° | start-up, µs | power, mW | channel error, % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | ss, 1.62 V, 125 °C, high | 14 | 1.97 to 2.06 | 6.22 | 30.0 | 80.2 | 82.1 | 76.6 | 73.2 | 2.90 | 3.05 |
+| ff_hot_low | ff, 1.62 V, 125 °C, low | 2 | 1.95 to 2.02 | 11.9 | 47.4 | 66.8 | 69.9 | 77.4 | 40.9 | 2.94 | 0.37 |
+| ff_cold_high | ff, 1.98 V, -40 °C, low | 2 | 1.95 to 2.01 | 12.4 | 49.2 | 67.1 | 69.0 | 77.2 | 34.6 | 3.68 | 2.64 |
+| ss_rc_low | ss, 1.62 V, -40 °C, low | 2 | 1.96 to 2.07 | 11.9 | 48.5 | 66.7 | 68.0 | 77.5 | 38.1 | 2.77 | 2.20 |
+| ff_rc_high | ff, 1.98 V, 125 °C, high | 13 | 1.97 to 2.04 | 6.46 | 30.5 | 81.3 | 83.1 | 76.3 | 64.5 | 3.75 | 1.45 |
+| sf_cold_low | sf, 1.62 V, -40 °C, typical | 8 | 1.95 to 2.08 | 8.36 | 37.3 | 75.0 | 76.9 | 76.8 | 48.8 | 2.73 | 2.93 |
+| fs_cold_low | fs, 1.62 V, -40 °C, typical | 8 | 1.95 to 1.99 | 8.39 | 37.1 | 73.4 | 76.0 | 77.2 | 44.3 | 2.85 | 2.56 |
+
+No block stopped working and no row was missed at any crossing, so no case was added to the project's configuration. Two figures are worth watching. The channel's leakage residual at ss, 1.62 V, 125 °C is 3.05 mV, seven times the 0.43 mV of the locked ss_cold corner in the same configuration, with the integrator ending at 1.20 V (1.18 V at ss_cold), near the top of its range at 1.62 V. The upper edge at ss with high passives and 125 °C is 30.0 MHz, the lowest of all corners and the least margin against extraction.
