@@ -3,19 +3,20 @@
 argbeat-tia is the beat-frequency receive channel of an automotive FMCW radar on SKY130. A fully differential transimpedance amplifier turns the differential current of a passive down-conversion mixer into 2.0 kΩ of voltage for the ADC from 100 kHz to 20 MHz, while a DC servo nulls the TX-to-RX leakage, a large low-frequency current that would otherwise saturate the channel. It runs from one 1.62 to 1.98 V supply between -40 and 125 °C, on the kit's 1.8 V devices, res_high_po and cap_mim_m3_1.
 
 ```
-                 gain_trim[3:0]
-                      |
-         +------------+-------------+
-         |   rfb: 1 kOhm + trim     |  (one per side)
-  inp ---+----+                +----+--- outp
-              | ota: two-stage |
-  inn ---+----+  Miller, FD    +----+--- outn
-         |    +-------+--------+    |
-         |            | cmc         |
-         |        cmfb: R sense <---+---- vcm
-         |                          |
-         +--< servo: gm1 -> Cint -> Gm2 <--+
-                    bias: mirror tree <-- ibias (10 uA)
+                              gain_trim[3:0]
+                                    |
+         +-------- rfb, side n: 1 kOhm + trim, outn to inp --------+
+         |                                                         |
+         |   +---- rfb, side p: 1 kOhm + trim, outp to inn ----+   |
+         |   |                                                 |   |
+  inp ---+---|-------+                        +----------------+---|--- outp
+             |       |     ota: two-stage     |                    |
+  inn -------+-------+      Miller, FD        +--------------------+--- outn
+                     +-----------+------------+
+                                 | cmc
+                  cmfb: R sense of outp and outn <---- vcm
+     servo: gm1 senses outp, outn -> Cint -> Gm2 injects into inp, inn
+                  bias: mirror tree <---- ibias (10 uA)
 ```
 
 A differential current that enters inp and leaves inn gives `v(outp) - v(outn) = 2 kΩ · i`. Each side has a 1 kΩ feedback network (outn to inp, outp to inn) with a 4-bit parallel trim. The servo senses the outputs, integrates on a MIM capacitor and injects the correcting current into the virtual grounds, so the lower band edge sits near 8 kHz and 50 µA of leakage leaves a fraction of a millivolt on the output (0.21 mV with the 2 MHz tone on, channel bench at tt).
