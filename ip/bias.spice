@@ -11,4 +11,9 @@ xmp0 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 
 xmp1 ib_ota pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp2 ib_cmfb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp3 ib_servo pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* estimated wire loads of the runs to each block
+cw_ota ib_ota vss 20f
+cw_cmfb ib_cmfb vss 20f
+cw_servo ib_servo vss 20f
 .ends bias

@@ -98,4 +98,17 @@ xpsb inn pbf rb vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=18 ad=18.27 as=20.3
 * 6.1 kOhm, 0.55 V, so that the sources add little beyond the resistors' noise
 xrsra vdd ra vss sky130_fd_pr__res_high_po w=8.2 l=152.5
 xrsrb vdd rb vss sky130_fd_pr__res_high_po w=8.2 l=152.5
+
+* estimated wire loads: the ports' runs to the core and the inner nets
+cw_outp outp vss 15f
+cw_outn outn vss 15f
+cw_inp inp vss 15f
+cw_inn inn vss 15f
+cw_tp tp vss 5f
+cw_tn tn vss 5f
+cw_na na vss 5f
+cw_nb nb vss 5f
+cw_ga ga vss 10f
+cw_gb gb vss 10f
+cw_t t vss 10f
 .ends servo

@@ -1,5 +1,5 @@
-# Draws doc/img/tia_core_layout.png from the built GDS (make layout-png).
-# Run by klayout -zz with -rd gds=... -rd png=...
+# Generator of doc/img/tia_core_layout.png, a generated picture of the built
+# GDS (make layout-png). Run by klayout -zz with -rd gds=... -rd png=...
 import os
 
 import pya

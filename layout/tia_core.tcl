@@ -1328,6 +1328,13 @@ proc core_via {kind x y} {
     units microns
 }
 
+# m3 path, 0.6 um wide, from (x1, y1) to (x2, y2) by a horizontal jog at y
+proc core_jog {x1 y1 x2 y2 y} {
+    core_rect m3 [expr {$x1 - 0.3}] [expr {min($y1, $y) - 0.3}] [expr {$x1 + 0.3}] [expr {max($y1, $y) + 0.3}]
+    core_rect m3 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
+    core_rect m3 [expr {$x2 - 0.3}] [expr {min($y2, $y) - 0.3}] [expr {$x2 + 0.3}] [expr {max($y2, $y) + 0.3}]
+}
+
 proc core_label {name layer x y index} {
     box values $x $y $x $y
     label $name FreeSans 0.2um 0 0 0 c $layer
@@ -1360,11 +1367,7 @@ core_rect m2 -30.8 63.3 30.8 [expr {$rfb_y + 1.6}]
 # outp and outn: rfb's bottom pads down to cmfb's top pads, jogging in the gap
 set y_jog [expr {$cmfb_top + $gap_b / 2.0}]
 foreach sign {-1 1} {
-    set x_rfb [expr {$sign * 15.525}]
-    set x_cmfb [expr {$sign * 8.0}]
-    core_rect m3 [expr {$x_rfb - 0.3}] [expr {$y_jog - 0.3}] [expr {$x_rfb + 0.3}] [expr {$rfb_y + 0.8}]
-    core_rect m3 [expr {min($x_rfb, $x_cmfb) - 0.3}] [expr {$y_jog - 0.3}] [expr {max($x_rfb, $x_cmfb) + 0.3}] [expr {$y_jog + 0.3}]
-    core_rect m3 [expr {$x_cmfb - 0.3}] [expr {$cmfb_top - 0.5}] [expr {$x_cmfb + 0.3}] [expr {$y_jog + 0.3}]
+    core_jog [expr {$sign * 15.525}] [expr {$rfb_y + 0.5}] [expr {$sign * 8.0}] [expr {$cmfb_top - 0.2}] $y_jog
 }
 
 # trim bits: rfb's pads extended into the gap
@@ -1386,11 +1389,7 @@ getcell ota child 0 0 parent 0 $ota_y
 
 set y_jog_a [expr {$rfb_top + $gap_a / 2.0}]
 foreach sign {-1 1} {
-    set x_rfb [expr {$sign * 21.735}]
-    set x_ota [expr {$sign * 6.0}]
-    core_rect m3 [expr {$x_rfb - 0.3}] [expr {$rfb_top - 0.8}] [expr {$x_rfb + 0.3}] [expr {$y_jog_a + 0.3}]
-    core_rect m3 [expr {min($x_rfb, $x_ota) - 0.3}] [expr {$y_jog_a - 0.3}] [expr {max($x_rfb, $x_ota) + 0.3}] [expr {$y_jog_a + 0.3}]
-    core_rect m3 [expr {$x_ota - 0.3}] [expr {$y_jog_a - 0.3}] [expr {$x_ota + 0.3}] [expr {$ota_y + 1.0}]
+    core_jog [expr {$sign * 21.735}] [expr {$rfb_top - 0.5}] [expr {$sign * 6.0}] [expr {$ota_y + 0.7}] $y_jog_a
 }
 
 # cmc: the m4 riser jogs over to ota's pad

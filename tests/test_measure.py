@@ -207,15 +207,6 @@ def test_ac_band_peak_is_negative_for_a_flat_high_pass():
     assert figures["peak_pct"] < -1.8
 
 
-def test_ac_band_needs_the_band_ends_in_the_sweep():
-    freq = np.logspace(4, 7.2, 200)
-    with pytest.raises(MeasureError):
-        measure.ac_band(freq, band_pass(freq, 2000, 20e3, 40e6))
-    freq = np.logspace(5.1, 9, 200)
-    with pytest.raises(MeasureError):
-        measure.ac_band(freq, band_pass(freq, 2000, 2e3, 40e6))
-
-
 def test_ac_band_takes_the_edges_nearest_mid_band():
     freq = np.array([1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
     db = np.array([0, 20, 0, 20, 20, 20, 0, 20])
@@ -225,13 +216,15 @@ def test_ac_band_takes_the_edges_nearest_mid_band():
     assert figures["fhigh_mhz"] == pytest.approx(10 ** (7 + 3 / 20) / 1e6)
 
 
-def test_ac_band_fails_without_an_edge():
-    freq = np.logspace(5, 9, 201)
-    with pytest.raises(MeasureError):
-        measure.ac_band(freq, band_pass(freq, 2000, 20e3, 40e6))
-    freq = np.logspace(2, 7, 251)
-    with pytest.raises(MeasureError):
-        measure.ac_band(freq, band_pass(freq, 2000, 20e3, 40e6))
+# Sweeps that miss the lower edge, the upper edge, 20 MHz (both edges inside)
+# and 100 kHz (likewise)
+@pytest.mark.parametrize("start_decade, stop_decade, low_hz, high_hz", [
+    (5, 9, 20e3, 40e6), (2, 7, 20e3, 40e6), (2, 7.2, 20e3, 5e6), (5.1, 9, 300e3, 40e6)])
+def test_ac_band_fails_on_a_sweep_that_misses(start_decade, stop_decade, low_hz, high_hz):
+    freq = np.logspace(start_decade, stop_decade, 201)
+    z = band_pass(freq, 2000, low_hz, high_hz)
+    with pytest.raises(MeasureError, match="misses|no lower|no upper"):
+        measure.ac_band(freq, z)
 
 
 def test_ac_band_needs_one_megahertz_in_the_sweep():
