@@ -1,6 +1,9 @@
 Design review
 =============
 
+Review of the plan
+------------------
+
 The plan of argbeat-tia was read against its requirements before any design work, by readers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show with a failing case. The plan was fixed before the circuits were written. The table keeps each finding, how severe it was, the fix taken and the bench or test that covers it. Bench names refer to ``signoff/tia.toml``; a row name in parentheses is a row of the locked limits.
 
 .. list-table::
@@ -16,7 +19,7 @@ The plan of argbeat-tia was read against its requirements before any design work
      - The channel bench ran at code 8. At ss, 1.62 V, -40 °C with high resistors the feedback is about 10 % high and the beat gain fails its 10 % limit, while ff, 1.98 V, 125 °C sits near -10 %.
      - blocks a row
      - Every bench that judges gain (channel, ac, noise, hd3, offset_mc) runs the 27 °C trim search of ``benches/trim_search.ctl`` first, and startup uses it too. The trim spans +25 % to -13 % in 2.4 % steps.
-     - channel (function) at ss_cold and ff_hot; each of these benches prints trim_code, which is 14 at ss_cold and 2 at ff_hot on the schematic.
+     - channel (function) at ss_cold and ff_hot; each of these benches prints trim_code, which is 14 at ss_cold and 2 at ff_hot, on the schematic and on the extracted core.
    * - R2
      - From an all-zero start the input pair is off, the PMOS loads hold the first-stage outputs at vdd and the output sinks hold the outputs at 0 V. A CMFB that only trims the loads or the tail cannot leave that state.
      - blocks a row
@@ -35,12 +38,12 @@ The plan of argbeat-tia was read against its requirements before any design work
    * - R5
      - A budget of 9.5 mV against the 10 mV offset limit sits inside the scatter of a 100-sample estimate of mean ± 3σ, about 0.6 mV.
      - risks a row
-     - The servo's gm1 pair and its PMOS mirror load have 896 µm² each and degenerated sources, for σ ≤ 2.0 mV and mean plus residual ≤ 1.5 mV, 7.5 mV in all. The run quoted in the README gave -4.0 to 4.5 mV for mean ± 3σ.
+     - The servo's gm1 pair and its PMOS mirror load have 896 µm² each and degenerated sources, for σ ≤ 2.0 mV and mean plus residual ≤ 1.5 mV, 7.5 mV in all. The extracted run quoted in the README gave -3.77 to 4.44 mV for mean ± 3σ.
      - offset_mc (offset, offset_yield), 100 samples at ss_cold.
    * - R6
      - At ff, -40 °C and code 15 the feedback factor rises to 0.575 and the crossover moves up, so a design with 60° at tt has about 51° there.
      - risks a row
-     - The Miller capacitors (4.6 pF) and nulling resistors (about 610 Ω) were set at ff, -40 °C and code 15, where the margin is 66.7° on the schematic.
+     - The Miller capacitors (4.6 pF) and nulling resistors (about 610 Ω) were set at ff, -40 °C and code 15, where the margin is 66.9° on the schematic and 66.3° on the extracted core (the README's runs).
      - ota_loop (ota_phase_margin) at codes 0 and 15, at both temperature ends of every corner.
    * - R7
      - With Cint returned to vss the integrator starts at 0 V and must slew about 1.1 V, which alone takes 160 to 230 µs at ss_cold.
@@ -60,7 +63,7 @@ The plan of argbeat-tia was read against its requirements before any design work
    * - R10
      - The high-pass corner spreads from 0.57 to 1.77 times its typical value, so 15 kHz at tt reaches 26.6 kHz at ff, -40 °C.
      - minor
-     - The servo's high-pass corner is about 9.4 kHz at tt, and the lower edge 8.1 kHz in the ac bench.
+     - The servo's high-pass corner is about 9.4 kHz at tt, and the lower edge 8.07 kHz in the ac bench on the extracted core.
      - ac (lower_edge) at both temperature ends of every corner.
    * - R11
      - Once the core is extracted it is one flat subcircuit, so no deck could break the OTA or CMFB loop inside it.
@@ -87,3 +90,81 @@ The plan of argbeat-tia was read against its requirements before any design work
      - minor
      - The reference node is 0.585 vdd from a divider with 30 pF of gate capacitance on it, about 3.6 nV/√Hz at 1 MHz and 125 °C, and Gm2 has one tail so that the tail's noise is common mode.
      - noise (noise) at 125 °C.
+
+Review of the first cut
+-----------------------
+
+The first cut (every block as a schematic, at all three corners) was read from its netlists, benches and one clean CI run, without changing a circuit. The findings below were fixed before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - S1
+     - The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm and MIM units of at most 30 µm a side, but Rf and Rz were 2 µm wide, the trim branches and CMFB sense resistors 1 µm, and the Miller capacitors 48 µm a side.
+     - blocks the layout
+     - Every drawn passive is at a generator width or in equal MIM units: main feedback segments 5.73 µm, trim units and CMFB sense segments 0.69 µm, nulling resistors 2.85 µm, Miller capacitors four 24 µm units (``doc/design_notes.md``, "Passives in drawable units").
+     - lvs of tia_core in ``signoff/tia_core.toml`` (match).
+   * - S2
+     - The estimated wire loads inside ota and tia_core are ideal capacitors, which LVS refuses and which the extraction would count twice.
+     - blocks the layout
+     - Removed from the drawn cells; the extraction supplies the core's wiring. The schematic-only servo and bias tree carry wire-load estimates of their own.
+     - lvs of tia_core; every row of ``signoff/tia.toml`` runs on the extracted core.
+   * - S3
+     - The channel peaks below the band, by 7 to 12 % between 21 and 45 kHz, because the servo loop's phase falls to about -116° by 30 kHz (ac and servo_loop data of the first cut's CI run, replotted).
+     - minor (no row)
+     - Printed by the ac bench as z_100k_kohm and peak_pct (highest point at or below 100 kHz against 1 MHz). On the extracted core the peak is 9.7 % at ss_cold, -40 °C. A flatter servo is later work.
+     - ac; ``tests/test_measure.py`` checks both figures on a Q = 1 high-pass of known peak.
+   * - S4
+     - The top of the band sags: 1.75 kΩ at 20 MHz at ss_cold on the schematic, before extraction (ac data of the first cut's CI run).
+     - minor (no row)
+     - Printed as z_20m_kohm: 1.72 kΩ at ss_cold, 125 °C on the extracted core, 14 % under 2.0 kΩ.
+     - ac.
+   * - S5
+     - The servo has little range past 50 µA of leakage: at ss_cold the residual grows from 0.43 mV at 50 µA to 35 mV at 100 µA (channel bench of the first cut on a copy with the leakage step raised).
+     - minor
+     - None yet. The residual against leakage from 0 to 100 µA becomes a make target with the model, and the datasheet will state the range.
+     - Not built yet (the longer sweeps come with the model).
+   * - S6
+     - The README's block diagram joined inp to outp, while the netlist joins outn to inp and outp to inn.
+     - minor
+     - Drawn as built.
+     - README.
+   * - S7
+     - ``.ci/run`` only checked for its tools and installed none of them.
+     - minor
+     - It installs make with apt (and Debian's ngspice, Magic, Netgen or KLayout where the machine lacks its own), then stops with a message naming any tool still missing, signoff and the kit included.
+     - ``.ci/run`` on a clean clone.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - T1
+     - A resistor drawn as four series segments keeps four pairs of heads once extracted, so the layout comes out about 34 % higher than a schematic that holds one long device (operating points of both forms at tt), and at ss_cold the trim would top out.
+     - blocks a row
+     - Each drawn resistor is written on the schematic as the same segments, each sized with its own heads. The trim search lands on code 8 at tt, 14 at ss_cold and 2 at ff_hot, on the schematic and on the extracted core alike.
+     - trim_code printed by the ac bench at every corner; transimpedance on the extracted core; ``tests/test_trim_search.py``.
+   * - T2
+     - With the core's layout key set, every deck simulates the netlist extracted from the built GDS, so a fault planted in the schematic alone never reaches a row, and a patched script without a build step leaves LVS reading the old GDS.
+     - blocks the faults check
+     - The layout script writes ``build/layout/tia_core.gds`` relative to the project's root, and the layout's fault (one unit of the input quad wired to the other side of the pair) sets ``build = "make layout"``. ``make layout`` always draws afresh.
+     - the faults check of ``signoff/tia_core.toml``, which LVS catches.
+   * - T3
+     - ``make test`` ran pytest, whose trim-search test calls ``signoff sim`` on the ac bench, before any GDS existed on a clean clone.
+     - blocks every row in CI
+     - ``make test`` depends on ``make layout`` first.
+     - ``.ci/run`` on a clean clone.

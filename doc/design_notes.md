@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while bringing up the first cut, in the order they turned up, with cause and fix. Each figure names the run that showed it. "signoff sim BENCH CORNER" means `signoff sim signoff/tia.toml BENCH --corner CORNER` on the schematic.
+Failures met while bringing up the design, in the order they turned up, with cause and fix. Each figure names the run that showed it. "signoff sim BENCH CORNER" means `signoff sim signoff/tia.toml BENCH --corner CORNER`, on the schematic until the core was drawn and on the extracted core after.
 
 ## Core stuck at 0 V with a diode-loaded CMFB
 
@@ -66,3 +66,29 @@ Before drawing, each block's shortest bench was run once at the crossings that t
 | fs_cold_low | fs, 1.62 V, -40 °C, typical | 8 | 1.95 to 1.99 | 8.39 | 37.1 | 73.4 | 76.0 | 77.2 | 44.3 | 2.85 | 2.56 |
 
 No block stopped working and no row was missed at any crossing, so no case was added to the project's configuration. Two figures are worth watching. The channel's leakage residual at ss, 1.62 V, 125 °C is 3.05 mV, seven times the 0.43 mV of the locked ss_cold corner in the same configuration, with the integrator ending at 1.20 V (1.18 V at ss_cold), near the top of its range at 1.62 V. The upper edge at ss with high passives and 125 °C is 30.0 MHz, the lowest of all corners and the least margin against extraction.
+
+## Passives in drawable units
+
+The kit's Magic generators draw res_high_po only at five widths and MIM units of at most 30 µm a side, so the core's passives were re-expressed before drawing. Each resistor that is drawn in segments is written on the schematic as the same series segments, because the extraction keeps every segment's heads. Lengths were set by an operating-point run of each form at tt (scratch deck, not kept) so that the total matched the old single device.
+
+| device | before | drawn as |
+|---|---|---|
+| main feedback resistor, each side | w = 2, l = 6.5 (1255.8 Ω) | 4 segments, w = 5.73, l = 4.26 |
+| trim branches 0 to 3 | w = 1, l = 123.35 to 14.4 | 8, 4, 2 and 1 units of w = 0.69, l = 9.62 (5.06 kΩ) |
+| CMFB sense, each side | w = 1, l = 147 (48.1 kΩ) | 4 segments, w = 0.69, l = 24.43 |
+| nulling resistors | w = 2, l = 2.5 (606 Ω) | w = 2.85, l = 4.07 |
+| Miller capacitors | 48 × 48 µm | four 24 × 24 µm units |
+
+The trim search then landed on code 8 at tt, 14 at ss_cold and 2 at ff_hot (signoff sim ac, schematic at commit 5b59fe5), the same codes as before and inside 1 to 14. The upper edge at ss_cold, 125 °C stayed at 30.0 MHz.
+
+## Drawing the core
+
+Three small failures came up while drawing, each found by the drc item of a scratch analog configuration on one block.
+
+- The kit's via procedures (`sky130::via1_draw` and the others) refused a minimum box given under `units microns`, with "Via1 width must be at least 0.26um", because they read the box in internal units. The script switches units around each call.
+- Gate pads that the generator draws on both ends of a finger, but that only one end uses, failed the m1 minimum area (0.083 µm²) in the feedback network's switches and inverters. They are enlarged or barred to the gate that drives them.
+- The MIM generator always adds an m4 strip with via3 on one side for the bottom plate, so outp and outn (Miller capacitors) and the sense node (CMFB capacitors) reach m4 there. The core's own m4 (the cmc riser over the feedback networks) keeps clear of both.
+
+## HD3 on the extracted core
+
+HD3 at ss_cold fell from -67.7 dBc on the schematic to -63.3 dBc on the extracted core (the two runs of the README's table), still 3.3 dB inside the stretch row. The extracted hd3 deck of that run was run again twice with ngspice and signoff's start-up settings: with all 536 extracted wiring capacitors removed it gave -63.26 dBc, and with the width-specific resistor models of the extraction replaced by the generic res_high_po it gave -63.30 dBc. Neither the wiring nor the resistor models cause the drop, so it comes from the devices as drawn (fingers split into separate devices, drawn junction areas and the CMFB bias devices folded into 2 µm fingers). It was not pinned down further. The largest wiring capacitances are 206 fF between the nets of the two plates of each Miller capacitor, beside the MIM devices themselves (4.5 % of 4.6 pF), 32 fF from each OTA output to the ib_ota bias line and 24 fF from each output to the CMFB sense node.
