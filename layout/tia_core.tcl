@@ -1353,26 +1353,26 @@ units microns
 # 4 um gap that carries outp, outn and the trim bits on m3.
 set cmfb_top 65.9
 set gap_b 4.0
-set rfb_y [expr {$cmfb_top + $gap_b}]
-set rfb_top [expr {$rfb_y + 59.4}]
+set rfb_bottom [expr {$cmfb_top + $gap_b}]
+set rfb_top [expr {$rfb_bottom + 59.4}]
 
 box values 0 0 0 0
 getcell cmfb child 0 0 parent 0 0
 box values 0 0 0 0
-getcell rfb child 0 0 parent 0 $rfb_y
+getcell rfb child 0 0 parent 0 $rfb_bottom
 
 # vss: the two facing rails joined over the gap
-core_rect m2 -30.8 63.3 30.8 [expr {$rfb_y + 1.6}]
+core_rect m2 -30.8 63.3 30.8 [expr {$rfb_bottom + 1.6}]
 
 # outp and outn: rfb's bottom pads down to cmfb's top pads, jogging in the gap
 set y_jog [expr {$cmfb_top + $gap_b / 2.0}]
 foreach sign {-1 1} {
-    core_jog [expr {$sign * 15.525}] [expr {$rfb_y + 0.5}] [expr {$sign * 8.0}] [expr {$cmfb_top - 0.2}] $y_jog
+    core_jog [expr {$sign * 15.525}] [expr {$rfb_bottom + 0.5}] [expr {$sign * 8.0}] [expr {$cmfb_top - 0.2}] $y_jog
 }
 
 # trim bits: rfb's pads extended into the gap
 foreach x {-2.4 -0.8 0.8 2.4} {
-    core_rect m3 [expr {$x - 0.3}] [expr {$y_jog - 0.3}] [expr {$x + 0.3}] [expr {$rfb_y + 0.8}]
+    core_rect m3 [expr {$x - 0.3}] [expr {$y_jog - 0.3}] [expr {$x + 0.3}] [expr {$rfb_bottom + 0.8}]
 }
 
 # cmc: up from cmfb's pad on m4, over rfb
@@ -1422,8 +1422,8 @@ foreach sign {-1 1} {
     # rails as (inner x, y1, y2, spine x)
     foreach {inner y1 y2 spine} [list \
             30.8 0 2.95 $xd \
-            30.8 63.3 [expr {$rfb_y + 1.6}] $xs \
-            33.7 [expr {$rfb_y + 57.8}] $rfb_top $xd \
+            30.8 63.3 [expr {$rfb_bottom + 1.6}] $xs \
+            33.7 [expr {$rfb_bottom + 57.8}] $rfb_top $xd \
             67.25 $ota_y [expr {$ota_y + 2.0}] $xs \
             67.25 [expr {$ota_top - 2.0}] $ota_top $xd] {
         set outer [expr {abs($spine) + 0.75}]
