@@ -118,12 +118,12 @@ The first cut (every block as a schematic, at all three corners) was read from i
    * - S3
      - The channel peaks below the band, by 7 to 12 % between 21 and 45 kHz, because the servo loop's phase falls to about -116° by 30 kHz (ac and servo_loop data of the first cut's CI run, replotted).
      - minor (no row)
-     - Printed by the ac bench as z_100k_kohm and peak_pct (highest point at or below 100 kHz against 1 MHz). On the extracted core the peak is 9.7 % at ss_cold, -40 °C. A flatter servo is later work.
+     - Printed by the ac bench as z_100k_kohm and peak_pct (highest point at or below 100 kHz against 1 MHz). On the extracted core the peak is 9.7 % at ss_cold, -40 °C (the extracted run of the README's table). A flatter servo is later work.
      - ac; ``tests/test_measure.py`` checks both figures on a Q = 1 high-pass of known peak.
    * - S4
      - The top of the band sags: 1.75 kΩ at 20 MHz at ss_cold on the schematic, before extraction (ac data of the first cut's CI run).
      - minor (no row)
-     - Printed as z_20m_kohm: 1.72 kΩ at ss_cold, 125 °C on the extracted core, 14 % under 2.0 kΩ.
+     - Printed as z_20m_kohm: 1.72 kΩ at ss_cold, 125 °C on the extracted core (the extracted run of the README's table), 14 % under 2.0 kΩ.
      - ac.
    * - S5
      - The servo has little range past 50 µA of leakage: at ss_cold the residual grows from 0.43 mV at 50 µA to 35 mV at 100 µA (channel bench of the first cut on a copy with the leakage step raised).
@@ -156,7 +156,7 @@ Review of the plan for the drawn core
    * - T1
      - A resistor drawn as four series segments keeps four pairs of heads once extracted, so the layout comes out about 34 % higher than a schematic that holds one long device (operating points of both forms at tt), and at ss_cold the trim would top out.
      - blocks a row
-     - Each drawn resistor is written on the schematic as the same segments, each sized with its own heads. The trim search lands on code 8 at tt, 14 at ss_cold and 2 at ff_hot, on the schematic and on the extracted core alike.
+     - Each drawn resistor is written on the schematic as the same segments, each sized with its own heads. The trim search lands on code 8 at tt, 14 at ss_cold and 2 at ff_hot, on the schematic and on the extracted core alike (the README's two runs).
      - trim_code printed by the ac bench at every corner; transimpedance on the extracted core; ``tests/test_trim_search.py``.
    * - T2
      - With the core's layout key set, every deck simulates the netlist extracted from the built GDS, so a fault planted in the schematic alone never reaches a row, and a patched script without a build step leaves LVS reading the old GDS.
