@@ -6,7 +6,13 @@ KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff lock layout layout-png clean
+.PHONY: sim test unit signoff lock layout layout-png clean sweep-hd3 sweep-codes sweep-leak
+
+# sweeps, each written to a table under doc/sweeps
+SWEEP_JOBS ?= 3
+HD3_SWINGS := 0.2,0.4,0.6,0.8,1.0,1.2
+CODE_CORNERS := tt,ss_cold,ff_hot
+LEAKAGES_UA := 0,25,50,60,70,80,90,100
 
 # the channel bench at typical
 sim: layout
@@ -38,6 +44,31 @@ signoff:
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# signoff sim exits with 1 when a point fails or misses its row, which the
+# table records, and with 2 or more when it cannot run at all.
+define simulate
+	@mkdir -p build/sweeps
+	@date +%s > build/sweeps/$(1).started
+	{ $(SIGNOFF) sim signoff/tia.toml $(2) -j $(SWEEP_JOBS); echo $$? > build/sweeps/$(1).status; } | tee build/sweeps/$(1).log
+	@status=$$(cat build/sweeps/$(1).status); test "$$status" -le 1 || { echo "signoff sim could not run the $(1) sweep (exit $$status)" >&2; exit 1; }
+endef
+
+define tabulate
+	$(PYTHON) -m argbeat.sweeps $(1) --log build/sweeps/$(1).log --out doc/sweeps/$(1).md --jobs $(SWEEP_JOBS) --started $$(cat build/sweeps/$(1).started) $(2)
+endef
+
+sweep-hd3: layout
+	$(call simulate,hd3,hd3 --corner ss_cold --at swing_vpp=$(HD3_SWINGS))
+	$(call tabulate,hd3,--corners ss_cold --values $(HD3_SWINGS))
+
+sweep-codes: layout
+	$(call simulate,codes,codes --corner $(CODE_CORNERS))
+	$(call tabulate,codes,--corners $(CODE_CORNERS))
+
+sweep-leak: layout
+	$(call simulate,leak,channel --corner ss_cold --at leakage_ua=$(LEAKAGES_UA))
+	$(call tabulate,leak,--corners ss_cold --values $(LEAKAGES_UA))
 
 lock:
 	$(SIGNOFF) lock

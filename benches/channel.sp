@@ -1,12 +1,13 @@
-* channel: beat tone through the whole channel while 50 uA of leakage is nulled
+* channel: beat tone through the whole channel while the leakage (50 uA unless set) is nulled
 .include ../ip/tia.spice
 .include harness.inc
 xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 tia
 vsup vdd 0 {vdd}
 * beat tone, 2 MHz and 100 uA
 iin inn inp dc 0 ac 1 sin(0 100u 2meg 0)
-* leakage step at 5 us with a 100 ns edge
-ileak inn inp dc 0 pwl(0 0 5u 0 5.1u 50u)
+* leakage step at 5 us with a 100 ns edge, differential, in uA
+.param leakage_ua=50
+ileak inn inp dc 0 pwl(0 0 5u 0 5.1u {leakage_ua * 1e-6})
 
 .control
 .include trim_search.ctl
