@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff lock layout layout-png clean sweep-hd3 sweep-codes sweep-leak
+.PHONY: sim test unit signoff lock layout layout-png plots clean sweep-hd3 sweep-codes sweep-leak
 
 # sweeps, each written to a table under doc/sweeps
 SWEEP_JOBS ?= 3
@@ -33,6 +33,33 @@ layout:
 # the committed picture of the layout
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/tia_core.gds -rd png=doc/img/tia_core_layout.png -r layout/plot_layout.py
+
+# datasheet plots, drawn into doc/img from the runs under build/plots
+PLOT_RUNS := build/plots
+PLOT_JOBS ?= 3
+PLOT_CORNERS := tt,ss_cold,ff_hot
+HD3_TABLE ?= doc/sweeps/hd3.md
+RANGE_PROFILE := $(PLOT_RUNS)/model/spec/model/tt/range_profile.txt
+
+# signoff sim exits with 1 when a point fails or misses its row, and with 2 or
+# more when it cannot run at all. Only the latter stops here, because
+# argbeat.plots checks every run file that it reads.
+define plot_sim
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim -j $(PLOT_JOBS) --out $(PLOT_RUNS)/$(1) signoff/tia.toml $(1) $(2) > $(PLOT_RUNS)/$(1).log 2>&1; \
+	status=$$?; echo "$(1): signoff sim exit $$status after $$(( $$(date +%s) - start )) s"; \
+	test $$status -le 1 || { tail -20 $(PLOT_RUNS)/$(1).log; exit 1; }
+endef
+
+plots: layout-png
+	rm -rf $(PLOT_RUNS)
+	$(PYTHON) -m argbeat.plots stamp $(PLOT_RUNS)
+	$(call plot_sim,ac,--corner $(PLOT_CORNERS))
+	$(call plot_sim,noise,--corner $(PLOT_CORNERS))
+	$(call plot_sim,channel,--corner tt)
+	$(call plot_sim,offset_mc,--corner ss_cold --samples 100)
+	$(call plot_sim,model,--corner tt)
+	$(PYTHON) -m argbeat.plots draw --runs $(PLOT_RUNS) --out doc/img --hd3-table $(HD3_TABLE) --range-profile $(RANGE_PROFILE)
 
 # our own tests, then the sign-off of every configuration
 unit:

@@ -21,5 +21,9 @@ let in_noise = 1e12 * at_1mhz
 echo in_1mhz_pa = $&in_noise
 let out_noise_1mhz = 1e9 * vecmax(onoise_spectrum * (abs(frequency - 1e6) lt 1))
 echo out_1mhz_nv = $&out_noise_1mhz
+* input-referred spectrum for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -73,13 +73,13 @@ The plan of argbeat-tia was read against its requirements before any design work
    * - R12
      - Two targets one range cell apart cannot be told apart through a Hann window, and off-centre bins add scalloping.
      - weakens a check
-     - Targets on bin centres with a rectangular window, each SNR read at its own bin against a floor away from both targets and the leakage.
-     - Not built yet: the model stands in ``signoff/pending``.
+     - Targets on bin centres (666 and 667, 99.90 and 100.05 m) with a rectangular window. Each SNR is read at its own bin against the mean power of the bins within 64 of the targets, at least 8 bins clear of them and of their IM3 products at 665 and 668.
+     - model bench (``argbeat/model.py``); ``tests/test_chirp.py``: two bin-centred tones of unequal level read back within 0.1 dB, in both orders; ``tests/test_model.py``: each target read at its own bin with the levels swapped.
    * - R13
      - A leakage tone at 40 kHz sits in the pass band, so no compliant channel would show it nulled.
      - weakens a check
-     - The leakage tone is at 2 kHz and is reported against its unnulled 100 mV.
-     - Not built yet: the model stands in ``signoff/pending``.
+     - The leakage tone is at 2 kHz and is reported against its unnulled 100 mV, both from the servo's response (model_leak_db) and from the range profile's first two bins (model_leak_profile_db).
+     - model bench: -13.7 dB at tt, -11.5 dB at ss_cold and -15.6 dB at ff_hot (``signoff sim`` of the model bench, 2026-12-20, commit cb1ef76, extracted core).
    * - R14
      - The standard PMOS threshold near 1.1 V at ss, -40 °C puts the first-stage output below the input pair's tail at 1.62 V.
      - risks a row
@@ -128,8 +128,8 @@ The first cut (every block as a schematic, at all three corners) was read from i
    * - S5
      - The servo has little range past 50 µA of leakage: at ss_cold the residual grows from 0.43 mV at 50 µA to 35 mV at 100 µA (channel bench of the first cut on a copy with the leakage step raised).
      - minor
-     - None yet. The residual against leakage from 0 to 100 µA becomes a make target with the model, and the datasheet will state the range.
-     - Not built yet (the longer sweeps come with the model).
+     - No circuit change. The residual against leakage is a make target, and the datasheet states the range: the residual stays under 1 mV up to 60 µA and the function row's 10 % holds up to 80 µA at ss_cold.
+     - ``make sweep-leak`` (``doc/sweeps/leak.md``, extracted core) and the model's servo curve.
    * - S6
      - The README's block diagram joined inp to outp, while the netlist joins outn to inp and outp to inn.
      - minor

@@ -1,0 +1,7 @@
+* run at ss, 1.62 V, -40 C, res high, cap high
+.option seed=3
+.temp -40
+.param vdd=1.62
+.include cells.spice
+.param vdd=1.62
+.end

@@ -51,7 +51,11 @@ The core (OTA, CMFB and both feedback networks) is drawn; the servo and the bias
 
 ![tia_core layout](doc/img/tia_core_layout.png)
 
-The design is explained in `doc/design_notes.md` (what failed on the way and why) and `doc/design_review.rst` (the review of the plan and where each finding is covered).
+## Model
+
+`argbeat/model.py` is a behavioural model of the channel in Python (numpy, scipy). The core is a second-order transimpedance, the servo a transconductance with a DC gain, three poles and a large-signal curve that sets its range, and the core adds a cubic term for HD3. Noise is referred to the input as a current from three sources: the feedback resistors' 4kT/Z, the core's input voltage noise through the noise gain |1/Zs + 1/Z|, and the servo's injected current. Its command bench (`argbeat/model_bench.py`, bench `model` of `signoff/tia.toml`) runs three block decks from `benches/model/` through the header and netlist that signoff supplies at the same corner, fits the parameters (`argbeat/fit.py`), and holds the model's output noise from 100 kHz to 20 MHz against the whole channel's .noise (row model_noise). It then pushes one chirp through the model (`argbeat/chirp.py`): 1 GHz in 51.2 µs at 40 MS/s, a car of 100 m² on bin 666 (99.90 m) and a bicycle of 2 m² one range cell behind it on bin 667, a 2 kHz leakage tone of 50 µA, noise drawn from the model's spectrum with a fixed seed, and the cubic term. The target currents follow the radar equation of *77 GHz SiGe BiCMOS FMCW RADAR for Automotive Applications* (Section 2.2.1) with the system figures of its Section 3.1.2 (1 dBm, 20 dBi, 77 GHz), 30 dB of LNA gain (Section 3.7.2) and 5 dB of mixer gain (Section 3.9.2), which gives 87 nA and 12 nA of beat current. The range FFT uses a rectangular window, and each target's SNR is read at its own bin.
+
+The design is explained in `doc/design_notes.md` (what failed on the way and why) and `doc/design_review.rst` (the review of the plan and where each finding is covered). `doc/datasheet.md` is written for the radar team that integrates the channel.
 
 ## Results
 
@@ -91,5 +95,9 @@ The project needs ngspice, Magic, Netgen and KLayout with the sky130A kit under 
 | `make layout-png` | redraws the generated picture `doc/img/tia_core_layout.png` from that GDS with KLayout |
 | `make sim` | the channel bench at tt, printing its figures |
 | `make lock` | compares the locked limits with the copy they were taken from |
+| `make plots` | runs the benches that the datasheet's curves need (about 30 minutes, most of it the 100-sample Monte Carlo) and draws the generated PNGs under `doc/img/` with `argbeat/plots.py` |
+| `make sweep-hd3` | HD3 at 1 MHz against 0.2 to 1.2 Vpp at ss_cold, into `doc/sweeps/hd3.md` |
+| `make sweep-codes` | Z at 1 MHz at all 16 trim codes at tt, ss_cold and ff_hot, into `doc/sweeps/codes.md` |
+| `make sweep-leak` | the leakage residual against 0 to 100 µA at ss_cold, into `doc/sweeps/leak.md` |
 
-`.ci/run` installs make with apt (and Debian's ngspice, Magic, Netgen or KLayout only where the machine lacks its own), installs the Python packages with pip, stops with a message naming any tool that is still missing, and calls `make test`. The locked limits are `signoff/tia.limits.toml` and `signoff/tia_core.limits.toml`, copied unchanged. `signoff/tia.toml` adds the cells, benches and simulator settings of the whole channel, and `signoff/tia_core.toml` those of the drawn core alone (DRC, LVS, the core_loop bench and the layout's planted fault, `tests/faults/`). Benches are plain ngspice decks in `benches/`, and `argbeat/post.py` reads the data files that some of them write (channel error, HD3, band edges and loop gain from a pair of Tian probes).
+`.ci/run` installs make with apt (and Debian's ngspice, Magic, Netgen or KLayout only where the machine lacks its own), installs the Python packages with pip, stops with a message naming any tool that is still missing, and calls `make test`. The locked limits are `signoff/tia.limits.toml` and `signoff/tia_core.limits.toml`, copied unchanged. `signoff/tia.toml` adds the cells, benches and simulator settings of the whole channel, and `signoff/tia_core.toml` those of the drawn core alone (DRC, LVS, the core_loop bench and the layout's planted fault, `tests/faults/`). Benches are plain ngspice decks in `benches/`, and `argbeat/post.py` reads the data files that some of them write (channel error, HD3, band edges and loop gain from a pair of Tian probes). The codes bench is used by `make sweep-codes` alone, and no row names it, so `signoff run` leaves it out. `argbeat/sweeps.py` writes the sweep tables from the logs of `signoff sim`. `signoff/tia.toml` also lists the two planted circuit faults of `tests/faults/`: a bias mirror ten times too wide, caught by the power row, and the servo's integrating capacitor at a tenth of its value, caught by the noise row at ff_hot, 125 °C.

@@ -65,7 +65,7 @@ Before drawing, each block's shortest bench was run once at the crossings that t
 | sf_cold_low | sf, 1.62 V, -40 °C, typical | 8 | 1.95 to 2.08 | 8.36 | 37.3 | 75.0 | 76.9 | 76.8 | 48.8 | 2.73 | 2.93 |
 | fs_cold_low | fs, 1.62 V, -40 °C, typical | 8 | 1.95 to 1.99 | 8.39 | 37.1 | 73.4 | 76.0 | 77.2 | 44.3 | 2.85 | 2.56 |
 
-No block stopped working and no row was missed at any crossing, so no case was added to the project's configuration. Two figures are worth watching. The channel's leakage residual at ss, 1.62 V, 125 °C is 3.05 mV, seven times the 0.43 mV of the locked ss_cold corner in the same configuration, with the integrator ending at 1.20 V (1.18 V at ss_cold), near the top of its range at 1.62 V. The upper edge at ss with high passives and 125 °C is 30.0 MHz, the lowest of all corners and the least margin against extraction.
+No block stopped working and no row was missed at any crossing, so no case was added to the project's configuration. Two figures are worth watching. The channel's leakage residual at ss, 1.62 V, 125 °C is 3.05 mV, seven times the 0.43 mV of the locked ss_cold corner in the same configuration, with the integrator ending at 1.20 V (1.18 V at ss_cold). We first read that as the integrator near the top of its range at 1.62 V, but the leakage sweep at ss_cold (`doc/sweeps/leak.md`) shows the integrator still rising, to 1.40 V at 100 µA, while the residual grows from 0.61 mV at 60 µA to 35.8 mV at 100 µA. So the range ends where Gm2 runs out of current to steer, not where the integrator runs out of swing. The model's servo deck agrees: its correcting current levels off at about 91 µA at tt (leakage sweep of the servo around an ideal core). The upper edge at ss with high passives and 125 °C is 30.0 MHz, the lowest of all corners and the least margin against extraction.
 
 ## Passives in drawable units
 
@@ -92,3 +92,47 @@ Three small failures came up while drawing, each found by the drc item of a scra
 ## HD3 on the extracted core
 
 HD3 at ss_cold fell from -67.7 dBc on the schematic to -63.3 dBc on the extracted core (the two runs of the README's table), still 3.3 dB inside the stretch row. The extracted hd3 deck of that run was run again twice with ngspice and signoff's start-up settings: with all 536 extracted wiring capacitors removed it gave -63.26 dBc, and with the width-specific resistor models of the extraction replaced by the generic res_high_po it gave -63.30 dBc. Neither the wiring nor the resistor models cause the drop, so it comes from the devices as drawn (fingers split into separate devices, drawn junction areas and the CMFB bias devices folded into 2 µm fingers). It was not pinned down further. The largest wiring capacitances are 206 fF between the nets of the two plates of each Miller capacitor, beside the MIM devices themselves (4.5 % of 4.6 pF), 32 fF from each OTA output to the ib_ota bias line and 24 fF from each output to the CMFB sense node.
+
+## Channel model
+
+The model (`argbeat/model.py`) takes its parameters from three block decks that its command bench runs through signoff's header and netlist at the corner in hand (`benches/model/`). The core deck runs the core and bias tree without the servo, from the mixer model into the ADC load, after the 27 °C trim search. A second-order fit of its ac response gives the natural frequency and Q, its output noise less the feedback resistors' 4kT/Z gives the amplifier's input voltage noise (white level, 1/f corner and slope), and a 1 MHz transient at 0.8 Vpp gives the cubic term. The servo deck closes the servo around an ideal 2 kΩ core. Its leakage sweep gives the large-signal transfer (and so the range), a drive in series with its inputs gives the transconductance (DC gain and three poles), and its output noise gives a white current and a voltage noise that is integrated like the signal. The third deck is the whole channel's .noise, the transistor figure that the model is held to.
+
+The first run at tt put the model's output noise from 100 kHz to 20 MHz 0.07 dB over the channel's (60.83 against 60.34 µV), 0.08 dB at ss_cold and 0.07 dB at ff_hot (`signoff sim` of the model bench, 2026-12-20, commit cb1ef76, extracted core). Core and servo noise add almost exactly in power, so the sources are close to uncorrelated. The model's own figures agree with the benches that judge the rows. The leakage residual is 0.22 mV at tt (0.21 mV from the channel bench), and HD3 is -63.0 dBc at ss_cold (-63.3 dBc from the hd3 bench).
+
+Three things turned up while building it.
+
+- The servo's high-pass sits only about four times above the 2 kHz leakage tone, so the tone is taken down by only 13.7 dB at tt (20.7 mV left of 100 mV). Through a rectangular window, its skirt is far above the noise near bin 0 and still about as large as the noise at bin 300. A floor taken over the whole profile gave the bicycle 8.1 dB of SNR at tt, and a floor taken within 64 bins of the targets gave 13.2 dB. The bench uses the local floor, as a radar's detector uses reference cells next to the cell under test.
+- The ADC samples the channel's output without an anti-alias filter, so noise up to the channel's own upper edge (46 MHz at tt) and beyond folds into the band. In the model's record at tt, the floor near the targets is 4.4 µV per bin with folding and 2.7 µV with the noise cut off at 20 MHz, so a filter ahead of the ADC would be worth about 4 dB of SNR to the user.
+- The cubic term at ff_hot gives -53.3 dBc at 0.8 Vpp, against -63.0 dBc at ss_cold, where the locked row judges it. The hd3 bench run at ff_hot confirmed it with -53.5 dBc (`signoff sim` hd3 ff_hot, same day and commit, extracted core). That meets the binding -50 dBc but not the -60 dBc stretch, which the specification gives at ss, 1.62 V, -40 °C alone. The datasheet quotes the ff_hot figure as the maximum. Its cause was not looked into.
+
+The longer sweeps give two more checks of the model at ss_cold, each against the model bench's parameters of the same corner (model run above, with `Channel.residual_v` and `Channel.hd3_dbc` evaluated from its model_parameters.json).
+
+| leakage, µA | 0 | 25 | 50 | 60 | 70 | 80 | 90 | 100 |
+|---|---|---|---|---|---|---|---|---|
+| residual, channel bench (`make sweep-leak`), mV | 0.183 | 0.270 | 0.423 | 0.613 | 1.43 | 5.87 | 18.5 | 35.8 |
+| residual, model, mV | 0.186 | 0.273 | 0.429 | 0.624 | 1.45 | 5.84 | 18.1 | 35.2 |
+
+| swing, Vpp | 0.2 | 0.4 | 0.8 | 1.2 |
+|---|---|---|---|---|
+| HD3, hd3 bench (`make sweep-hd3`), dBc | -75.5 | -69.4 | -63.3 | -59.0 |
+| HD3, model, dBc | -87.1 | -75.1 | -63.0 | -56.0 |
+
+The servo's large-signal curve carries the leakage range well, knee included. The cubic term does not carry HD3 away from 0.8 Vpp. On transistors HD3 rises about 6 dB for each doubling of the swing, not the 12 dB of a pure cubic, so the model reads 11.6 dB low at 0.2 Vpp and 3 dB high at 1.2 Vpp. The model's HD3 is therefore quoted at 0.8 Vpp alone, and the datasheet's curve is the bench's.
+
+## Planted circuit faults
+
+Two slips in the schematic blocks stand as faults of `signoff/tia.toml`, each a patch under `tests/faults/`. Both blocks stay schematic, so no build step is needed.
+
+`bias_reference_width.patch` types the width of the bias tree's 10 µA mirror into the PMOS diode as 50 µm for 5 µm, so every block gets ten times its bias. The power row catches it at tt with 9.67 mW against 5 mW (3.27 mW without it).
+
+`servo_cint_digit.patch` draws the servo's integrating capacitor with a length of 12.2 µm for 122 µm, about a tenth of its 30 pF. The 20 pF on the integrator's input node still integrates, so the lower edge only doubles and stays inside its 30 kHz limit. The noise of gm1 now reaches Gm2 far less filtered, and the noise row catches it at ff_hot, 125 °C with 10.29 pA/√Hz against 10 (faults check of `signoff run signoff/tia.toml --only faults`, on a scratch clone at commit c366b22 with the faults added). The model moves with it. Its figures at tt, without and with the patch (model bench, `signoff sim` at commit c366b22, extracted core):
+
+| model figure | without | with the patch |
+|---|---|---|
+| lower edge, kHz (model_flow_khz) | 8.52 | 18.9 |
+| leakage left at 2 kHz, dB of 100 mV (model_leak_db) | -13.7 | -20.3 |
+| input noise at 1 MHz, pA/√Hz (model_in_1mhz_pa) | 7.70 | 7.79 |
+| output noise from 100 kHz to 20 MHz, µV (model_out_uv) | 60.8 | 62.5 |
+| against the transistors, dB (noise_error_db) | 0.07 | 0.13 |
+
+The model still follows the transistors under the fault, because it takes the servo's transfer and noise from the patched block.
