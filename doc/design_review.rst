@@ -161,10 +161,40 @@ Review of the plan for the drawn core
    * - T2
      - With the core's layout key set, every deck simulates the netlist extracted from the built GDS, so a fault planted in the schematic alone never reaches a row, and a patched script without a build step leaves LVS reading the old GDS.
      - blocks the faults check
-     - The layout script writes ``build/layout/tia_core.gds`` relative to the project's root, and the layout's fault (one unit of the input quad wired to the other side of the pair) sets ``build = "make layout"``. ``make layout`` always draws afresh.
-     - the faults check of ``signoff/tia_core.toml``, which LVS catches.
+     - The layout script writes ``build/layout/tia_core.gds`` relative to the project's root, and the layout's fault (one unit of the input quad wired to the other side of the pair) sets ``build = "make layout"``. ``make layout`` always draws afresh. Both circuit faults are in the schematic blocks (the bias tree and the servo), which the benches simulate as written.
+     - the faults check of ``signoff/tia_core.toml``, which LVS catches; the faults check of ``signoff/tia.toml``, where the power and noise rows catch the two circuit faults.
    * - T3
      - ``make test`` ran pytest, whose trim-search test calls ``signoff sim`` on the ac bench, before any GDS existed on a clean clone.
      - blocks every row in CI
      - ``make test`` depends on ``make layout`` first.
      - ``.ci/run`` on a clean clone.
+
+Findings while building the model
+---------------------------------
+
+The channel model was built after the core was drawn. Running it against the benches turned up three points, none of which moves a row. Each is recorded with its run in ``doc/design_notes.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - M1
+     - HD3 is judged only at ss, 1.62 V, -40 °C, but the model's cubic term gave -53.3 dBc at ff_hot, and the hd3 bench there gave -53.5 dBc against -63.3 dBc at ss_cold. The -50 dBc limit holds with 3.5 dB to spare, and the -60 dBc goal does not.
+     - minor (no row)
+     - The datasheet quotes the ff_hot figure as the maximum. The circuit is unchanged.
+     - model bench at ff_hot (model_hd3_dbc); the hd3 bench at ff_hot, run outside CI with ``signoff sim``.
+   * - M2
+     - The ADC samples the channel without an anti-alias filter, so the channel's noise up to its upper edge folds into the band. At tt the floor near the targets is 4.4 µV a bin with folding and 2.7 µV without.
+     - minor (no row)
+     - The model draws its noise on a grid eight times finer and decimates, so the SNR it prints includes the folding. The datasheet advises a filter ahead of the ADC.
+     - model bench (model_snr_car_db, model_snr_bicycle_db).
+   * - M3
+     - The 2 kHz leakage beat lies only four times under the servo's 8 kHz edge, so 14 dB of it remains, and through a rectangular window its skirt sits above the noise out to about bin 100. A floor read over the whole profile gave the bicycle 8.1 dB of SNR at tt.
+     - weakens a check
+     - The floor is the mean of the bins within 64 of the targets, clear of them and of their IM3 products, as a radar's detector reads its reference cells.
+     - ``tests/test_model.py`` (the floor keeps clear of the targets and stays near them); model bench.

@@ -59,7 +59,7 @@ The design is explained in `doc/design_notes.md` (what failed on the way and why
 
 ## Results
 
-The extracted figures below are from one run of `signoff run signoff/tia.toml` on 2026-12-20, on the tree of the commit that carries this README, with the core extracted from its layout and the servo and bias tree as schematics. signoff labels these rows "met on the schematic", because part of the channel is still a schematic. The schematic figures are from a run of the same benches, the same day and tree, with a scratch copy of that configuration that leaves out the core's layout key (not committed). The verdict of the extracted run was SIGNOFF OPEN: every binding row that has a bench was met, and the model's row stands in `signoff/pending`. `signoff run signoff/tia_core.toml` on the same tree gave SIGNOFF PASS (DRC clean, LVS match, core_phase_margin met, the layout's fault caught).
+The extracted figures below are from one run of `signoff run signoff/tia.toml` on 2026-12-20, on the tree of the commit that carries this README, with the core extracted from its layout and the servo and bias tree as schematics. signoff labels these rows "met on the schematic", because part of the channel is still a schematic. The schematic figures are from a run of the same benches earlier the same day, at commit 2ee6dd6, with a scratch copy of that configuration that leaves out the core's layout key (not committed). No circuit has changed since, and the benches changed since then print the same figures. The verdict of the extracted run was SIGNOFF PASS: every binding row was met, and both planted circuit faults were caught. `signoff run signoff/tia_core.toml` on the same tree gave SIGNOFF PASS (DRC clean, LVS match, core_phase_margin met, the layout's fault caught).
 
 | row | figure | limit | schematic, tt | schematic, worst corner | extracted core, tt | extracted core, worst corner | met |
 |---|---|---|---|---|---|---|---|
@@ -80,9 +80,9 @@ The extracted figures below are from one run of `signoff run signoff/tia.toml` o
 | offset_yield | share of samples in the gain and common-mode window | ≥ 0.98 | (ss_cold only) | 1.00 at ss_cold | (ss_cold only) | 1.00 at ss_cold | yes |
 | power | idle supply power, mW | ≤ 5 | 3.27 | (tt only) | 3.27 | (tt only) | yes |
 | core_phase_margin | core alone, codes 0 and 15, degrees | ≥ 55 | | | 74.5 | 67.9 at ff_hot, -40 °C | yes (`signoff/tia_core.toml`) |
-| model_noise | model against transistor output noise, dB | ≤ 1.5 | none | none | none | none | no, the model is not built (`signoff/pending`) |
+| model_noise | model against transistor output noise, dB | ≤ 1.5 | not run | (tt only) | 0.071 | (tt only) | yes |
 
-The trim search settled on code 8 at tt, 14 at ss_cold and 2 at ff_hot, on the schematic and on the extracted core alike. At tt and 27 °C the extracted run gave a lower edge of 8.07 kHz and an upper edge of 46.0 MHz (ac bench). The ac bench also prints three figures that no row judges. The transimpedance peaks below the band, by 9.7 % over its 1 MHz value at ss_cold, -40 °C (z_100k_kohm is 2.056 kΩ there), and sags at the top of the band, to 1.72 kΩ at 20 MHz at ss_cold, 125 °C (z_20m_kohm), 14 % under 2.0 kΩ.
+`doc/datasheet.md` gives the rest: minimum, typical and maximum over the corners, the model's radar figures, the sweeps and the datasheet's curves. The trim search settled on code 8 at tt, 14 at ss_cold and 2 at ff_hot, on the schematic and on the extracted core alike. At tt and 27 °C the extracted run gave a lower edge of 8.07 kHz and an upper edge of 46.0 MHz (ac bench). The ac bench also prints three figures that no row judges. The transimpedance peaks below the band, by 9.7 % over its 1 MHz value at ss_cold, -40 °C (z_100k_kohm is 2.056 kΩ there), and sags at the top of the band, to 1.72 kΩ at 20 MHz at ss_cold, 125 °C (z_20m_kohm), 14 % under 2.0 kΩ.
 
 ## Tools and test
 

@@ -24,7 +24,7 @@ The first noise run gave 16.5 pA/√Hz at ss_cold and 16.0 at tt, both at 125 °
 
 The wider input pair raised the loop crossover to 55 to 62 MHz and the margin fell to 48° (signoff sim ota_loop tt). The Miller capacitors went from 2.9 pF to 4.6 pF, and the nulling resistors from 360 Ω to about 610 Ω, which gives at least 65° at ff, 1.98 V, -40 °C and code 15 while keeping the upper edge at 31 MHz at ss, 1.62 V, 125 °C. A larger resistor (690 Ω, with 5 pF) gave 72° but cut the upper edge at ss, 125 °C to 25.8 MHz, under the 27 MHz design target.
 
-The common-mode margin dropped to 52° at tt, 125 °C. Two things set it, by hand estimate. The cmc diode carried 10 µA, so its pole sat near the crossover once the sinks grew. The error pair's gate capacitance (about 0.25 pF) against 0.13 pF of feed-forward capacitance across the sense resistors halved the sense gain above about 13 MHz, a lag of up to 19°. The CMFB tail was doubled to 100 µA, the error pair made smaller (W/L = 40/0.35), and the feed-forward capacitors raised to 0.5 pF each. The margin is now at least 65° (signoff sim cmfb_loop at every corner).
+The common-mode margin dropped to 52° at tt, 125 °C. Two things set it, by an estimate worked from the operating point. The cmc diode carried 10 µA, so its pole sat near the crossover once the sinks grew. The error pair's gate capacitance (about 0.25 pF) against 0.13 pF of feed-forward capacitance across the sense resistors halved the sense gain above about 13 MHz, a lag of up to 19°. The CMFB tail was doubled to 100 µA, the error pair made smaller (W/L = 40/0.35), and the feed-forward capacitors raised to 0.5 pF each. The margin is now at least 65° (signoff sim cmfb_loop at every corner).
 
 ## A Monte Carlo sample latched at 0.3 V
 
@@ -123,9 +123,9 @@ The servo's large-signal curve carries the leakage range well, knee included. Th
 
 Two slips in the schematic blocks stand as faults of `signoff/tia.toml`, each a patch under `tests/faults/`. Both blocks stay schematic, so no build step is needed.
 
-`bias_reference_width.patch` types the width of the bias tree's 10 µA mirror into the PMOS diode as 50 µm for 5 µm, so every block gets ten times its bias. The power row catches it at tt with 9.67 mW against 5 mW (3.27 mW without it).
+`bias_reference_width.patch` types the width of the bias tree's 10 µA mirror into the PMOS diode as 50 µm for 5 µm, so every block gets ten times its bias. The power row catches it at tt with 9.67 mW against 5 mW (3.27 mW without it). The three bias outputs carry 96 to 97 µA in place of 10.15 µA, and the power bench runs to its end.
 
-`servo_cint_digit.patch` draws the servo's integrating capacitor with a length of 12.2 µm for 122 µm, about a tenth of its 30 pF. The 20 pF on the integrator's input node still integrates, so the lower edge only doubles and stays inside its 30 kHz limit. The noise of gm1 now reaches Gm2 far less filtered, and the noise row catches it at ff_hot, 125 °C with 10.29 pA/√Hz against 10 (faults check of `signoff run signoff/tia.toml --only faults`, on a scratch clone at commit c366b22 with the faults added). The model moves with it. Its figures at tt, without and with the patch (model bench, `signoff sim` at commit c366b22, extracted core):
+`servo_cint_digit.patch` draws the servo's integrating capacitor with a length of 12.2 µm for 122 µm, about a tenth of its 30 pF. The 20 pF on gm1's output node sits in parallel with Cint at low frequency, so the lower edge only rises about 2.3 times, to 28.3 kHz at worst (ff_hot, -40 °C), and stays inside its 30 kHz limit. The noise of gm1 now reaches Gm2 far less filtered, and the noise row catches it at ff_hot, 125 °C with 10.29 pA/√Hz against 10 (8.82 without it). Both catches are from the faults check of the `signoff run signoff/tia.toml` of 2026-12-20 on the tree committed as c23574b. The catch has only 2.9 % of margin, so a later cut in the channel's noise can let this fault through, and the faults check will then fail. A slip that the lower edge catches with more margin was looked for: gm1's degeneration drawn at a tenth of its length fails the lower edge only at ff_hot, -40 °C (32.2 kHz), with 7 % of margin, so it was not taken. The model moves with it. Its figures at tt, without and with the patch (model bench, `signoff sim` at commit c366b22, extracted core):
 
 | model figure | without | with the patch |
 |---|---|---|
