@@ -55,10 +55,11 @@ No logic acts while the channel runs. The trim code is a static input set once a
 
 Over the three sign-off corners: tt (1.8 V, typical passives), ss_cold (ss, 1.62 V, high passives) and ff_hot (ff, 1.98 V, low passives), each at its own temperature (27, -40 and 125 °C) and, where the row asks for it, at both -40 and 125 °C. Typical is tt at 27 °C unless the conditions say otherwise. The trim code is the one found at 27 °C (8 at tt, 14 at ss_cold, 2 at ff_hot). The source column says where each figure comes from.
 
-- A: `signoff run signoff/tia.toml` of 2026-12-20, on the working tree that was committed as c23574b. The core is extracted from its layout, and the servo and bias tree are schematics with estimated wire loads.
+- A: `signoff run signoff/tia.toml` of 2026-12-20, on the working tree that was committed as c23574b. The core is extracted from its layout, and the servo and bias tree are schematics with estimated wire loads. `.ci/run` on a clean clone of commit 4165949 printed the same figures, every one.
 - B: `signoff sim signoff/tia.toml hd3` at tt and at ff_hot, 2026-12-20, commit cb1ef76, core extracted.
 - C: the model bench, `signoff sim signoff/tia.toml model` at the three corners, 2026-12-20, commit c366b22, with parameters fitted to block simulations of the extracted core.
 - D: the sweep tables under `doc/sweeps/`, each naming its run, core extracted.
+- E: `signoff run signoff/tia_core.toml` in that `.ci/run` of commit 4165949, the core alone, extracted.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -84,6 +85,7 @@ Over the three sign-off corners: tt (1.8 V, typical passives), ss_cold (ss, 1.62
 | OTA loop phase margin | codes 0 and 15, both temperature ends | 66.3 (ff_hot, -40 °C) | 73.3 to 75.5 (tt) | | ° | A |
 | CMFB loop phase margin | the same | 65.4 (ff_hot, 125 °C) | 71.7 to 79.2 (tt) | | ° | A |
 | servo loop phase margin | the same | 76.6 (ss_cold, -40 °C) | 76.8 to 78.0 (tt) | | ° | A |
+| core loop phase margin | the core alone, codes 0 and 15, both temperature ends | 67.9 (ff_hot, -40 °C) | 74.5 to 77.2 (tt) | | ° | E |
 | target SNR after the range FFT | car of 100 m² at 99.90 m (87 nA) | 29.5 (ff_hot) | 30.7 | 32.0 (ss_cold) | dB | C |
 | target SNR after the range FFT | bicycle of 2 m² at 100.05 m (12 nA) | 12.2 (ff_hot) | 13.2 | 14.6 (ss_cold) | dB | C |
 | model against transistors | output noise, 100 kHz to 20 MHz | | 0.07 | 0.08 (ss_cold) | dB | C |
