@@ -1,7 +1,5 @@
 """Parameters of the channel model, fitted to the block simulations."""
 
-import os
-
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -186,7 +184,3 @@ def servo_from(run):
 def channel_noise(run):
     data = read_table(run, "channel_noise.txt", 2)
     return data[:, 0], data[:, 1]
-
-
-def folders(root):
-    return {name: os.path.join(root, name) for name in blocks.OUTPUTS}

@@ -13,6 +13,7 @@ import numpy as np
 from argbeat import blocks, chirp, fit
 from argbeat.measure import MeasureError
 from argbeat.model import LEAKAGE_A, Channel, integrate_rms, range_figures
+from argbeat.post import finite, print_figures
 
 NOISE_BAND_HZ = (100e3, 20e6)
 SEED = 20261
@@ -83,12 +84,12 @@ def main():
         chirp_figures, profile = range_figures(channel, SEED)
         figures.update({"model_" + name: value for name, value in chirp_figures.items()})
         write_outputs(folder, channel, f, transistor, profile)
+        finite(figures)
     except (MeasureError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -74,12 +74,16 @@ def write_stamp(folder):
     return path
 
 
-def read_stamp(folder):
-    path = Path(folder) / "run.txt"
+def _read(path):
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise PlotError(f"{path} cannot be read ({error})") from None
+
+
+def read_stamp(folder):
+    path = Path(folder) / "run.txt"
+    text = _read(path)
     entries = dict(re.findall(r"(?m)^(date|commit) = (\S.*?)\s*$", text))
     if set(entries) != {"date", "commit"}:
         raise PlotError(f"{path} must give both date and commit")
@@ -258,10 +262,7 @@ def _run_sentence(text, path):
 def read_hd3_table(path):
     """Amplitude in Vpp and HD3 in dBc from a markdown table, and its run."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"{path} cannot be read ({error})") from None
+    text = _read(path)
 
     rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
             for line in text.splitlines() if line.strip().startswith("|")]
@@ -297,10 +298,7 @@ def read_hd3_table(path):
 def read_range_profile(path):
     """Bin and level in dBV, as the model bench writes them under a '#' header."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"{path} cannot be read ({error})") from None
+    text = _read(path)
     lines = [line.lstrip("#").split() for line in text.splitlines() if line.strip()]
     if not lines or lines[0] != ["bin", "level_dbv"]:
         raise PlotError(f"{path} does not begin with the header 'bin level_dbv'")

@@ -162,22 +162,31 @@ def build_parser():
     return parser
 
 
+def finite(figures):
+    """The figures, once every one is a finite number."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
 
     # Check every figure before printing any, to avoid a partial result on stdout.
     try:
-        figures = args.run(args, folder)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        figures = finite(args.run(args, folder))
     except MeasureError as error:
         print(f"argbeat.post {args.kind}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
