@@ -123,9 +123,9 @@ The servo's large-signal curve carries the leakage range well, knee included. Th
 
 Two slips in the schematic blocks stand as faults of `signoff/tia.toml`, each a patch under `tests/faults/`. Both blocks stay schematic, so no build step is needed.
 
-`bias_reference_width.patch` types the width of the bias tree's 10 µA mirror into the PMOS diode as 50 µm for 5 µm, so every block gets ten times its bias. The power row catches it at tt with 9.67 mW against 5 mW (3.27 mW without it). The three bias outputs carry 96 to 97 µA in place of 10.15 µA, and the power bench runs to its end.
+`bias_reference_width.patch` types the width of the bias tree's 10 µA mirror into the PMOS diode as 50 µm for 5 µm, so every block gets ten times its bias. The power row catches it at tt with 9.67 mW against 5 mW (3.27 mW without it). The three bias outputs carry 96 to 97 µA in place of 10.15 µA (operating point of a scratch clone at commit c366b22 with the patch applied), and the power bench runs to its end.
 
-`servo_cint_digit.patch` draws the servo's integrating capacitor with a length of 12.2 µm for 122 µm, about a tenth of its 30 pF. The 20 pF on gm1's output node sits in parallel with Cint at low frequency, so the lower edge only rises about 2.3 times, to 28.3 kHz at worst (ff_hot, -40 °C), and stays inside its 30 kHz limit. The noise of gm1 now reaches Gm2 far less filtered, and the noise row catches it at ff_hot, 125 °C with 10.29 pA/√Hz against 10 (8.82 without it). Both catches are from the faults check of the `signoff run signoff/tia.toml` of 2026-12-20 on the tree committed as c23574b. The catch has only 2.9 % of margin, so a later cut in the channel's noise can let this fault through, and the faults check will then fail. A slip that the lower edge catches with more margin was looked for: gm1's degeneration drawn at a tenth of its length fails the lower edge only at ff_hot, -40 °C (32.2 kHz), with 7 % of margin, so it was not taken. The model moves with it. Its figures at tt, without and with the patch (model bench, `signoff sim` at commit c366b22, extracted core):
+`servo_cint_digit.patch` draws the servo's integrating capacitor with a length of 12.2 µm for 122 µm, about a tenth of its 30 pF. The 20 pF on gm1's output node sits in parallel with Cint at low frequency, so the lower edge only rises about 2.3 times, to 28.3 kHz at worst (ff_hot, -40 °C), and stays inside its 30 kHz limit (`signoff sim` of the ac bench at every corner and temperature end, on a scratch clone at commit c366b22 with the patch applied). The noise of gm1 now reaches Gm2 far less filtered, and the noise row catches it at ff_hot, 125 °C with 10.29 pA/√Hz against 10 (8.82 without it). Both catches are from the faults check of the `signoff run signoff/tia.toml` of 2026-12-20 on the tree committed as c23574b. The catch has only 2.9 % of margin, so a later cut in the channel's noise can let this fault through, and the faults check will then fail. A slip that the lower edge catches with more margin was looked for: gm1's degeneration drawn at a tenth of its length fails the lower edge only at ff_hot, -40 °C (32.2 kHz, the same kind of scratch ac run), with 7 % of margin, so it was not taken. The model moves with it. Its figures at tt, without and with the patch (model bench, `signoff sim` at commit c366b22, extracted core):
 
 | model figure | without | with the patch |
 |---|---|---|
