@@ -119,6 +119,103 @@ def channel(time, vdiff, tone_hz, tone_amp, start, target_ohm, full_scale_v,
     }
 
 
+# Settling after a range change
+
+def _sliding(time, values, frequency, starts, length):
+    """Tone amplitude and mean over [start, start + length] for every start.
+
+    The length must be whole periods of the tone. Both figures come from
+    cumulative trapezoid integrals, so a window that begins and ends on
+    samples is exactly the single-bin DFT of those samples.
+    """
+    rotated = values * np.exp(-2j * np.pi * frequency * time)
+    step = np.diff(time)
+    tone_sum = np.concatenate(([0], np.cumsum(step * (rotated[1:] + rotated[:-1]) / 2)))
+    mean_sum = np.concatenate(([0], np.cumsum(step * (values[1:] + values[:-1]) / 2)))
+
+    def integral(points, samples, sums):
+        k = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+        into = points - time[k]
+        at = samples[k] + (samples[k + 1] - samples[k]) * into / step[k]
+        return sums[k] + into * (samples[k] + at) / 2
+
+    ends = starts + length
+    amplitude = 2.0 * np.abs(integral(ends, rotated, tone_sum)
+                             - integral(starts, rotated, tone_sum)) / length
+    mean = (integral(ends, values, mean_sum) - integral(starts, values, mean_sum)) / length
+    return amplitude, mean
+
+
+def range_switch(time, vdiff, tone_hz, tone_amp, edges, reference_periods=10,
+                 amplitude_tolerance=0.01, mean_tolerance_v=10e-3):
+    """Settling time after each range edge, and the transimpedance it settles to.
+
+    Each edge's segment runs to the next edge or to the end of the record, and
+    its reference is the tone amplitude over the segment's last
+    reference_periods periods. Windows of one period slide from one period
+    before the edge, a sample at a time. A window is settled when its tone is
+    within amplitude_tolerance of the reference and its mean within
+    mean_tolerance_v of zero. The settling time runs from the edge to the end
+    of the last unsettled window, or to the end of the segment when a window
+    inside the reference span is still unsettled.
+    """
+    time = check_scale(time, vdiff)
+    vdiff = np.asarray(vdiff, dtype=float)
+    _positive(tone_hz, "tone frequency")
+    _positive(tone_amp, "tone amplitude")
+    period = 1.0 / tone_hz
+    step = np.max(np.diff(time))
+    # Fifty points a period keep the sliding DFT well inside the 1 % tolerance
+    # even where a window does not end on a sample.
+    if step > period / 50:
+        raise MeasureError(f"time step {step:g} s is too coarse for {tone_hz:g} Hz")
+
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges must be one or more finite times")
+    if not np.all(np.diff(edges) > 0):
+        raise MeasureError("edges must be given in rising order")
+    # a thousandth of a step absorbs the rounding of the printed times
+    slack = 1e-3 * step
+    if edges[0] - period < time[0] - slack or edges[-1] >= time[-1]:
+        raise MeasureError(f"edges {edges[0]:g} s to {edges[-1]:g} s need one period before "
+                           f"the first and must lie inside the record "
+                           f"({time[0]:g} s to {time[-1]:g} s)")
+
+    figures = {}
+    settle = []
+    impedance = []
+    for number, (edge, end) in enumerate(zip(edges, np.append(edges[1:], time[-1])), 1):
+        reference_begin = end - reference_periods * period
+        if reference_begin < edge - slack:
+            raise MeasureError(f"edge {number} at {edge:g} s is followed by only "
+                               f"{(end - edge) / period:.1f} periods, need {reference_periods}")
+        reference = _sliding(time, vdiff, tone_hz, np.array([reference_begin]),
+                             reference_periods * period)[0][0]
+        if reference == 0:
+            raise MeasureError(f"no tone at {tone_hz:g} Hz after edge {number}")
+
+        starts = time[(time >= edge - period - slack) & (time <= end - period + slack)]
+        amplitude, mean = _sliding(time, vdiff, tone_hz, starts, period)
+        settled = ((np.abs(amplitude - reference) <= amplitude_tolerance * reference)
+                   & (np.abs(mean) <= mean_tolerance_v))
+        if np.all(settled):
+            seconds = 0.0
+        elif starts[~settled][-1] >= reference_begin - slack:
+            seconds = end - edge
+        else:
+            seconds = starts[~settled][-1] + period - edge
+        settle.append(seconds)
+        impedance.append(reference / tone_amp)
+
+    figures["settle_us"] = 1e6 * max(settle)
+    for number, seconds in enumerate(settle, 1):
+        figures[f"settle_edge{number}_us"] = 1e6 * seconds
+    for number, ohm in enumerate(impedance, 1):
+        figures[f"z_edge{number}_kohm"] = ohm / 1e3
+    return figures
+
+
 # Third harmonic
 
 def hd3(time, vdiff, f0, minimum_periods=4):
@@ -137,6 +234,21 @@ def hd3(time, vdiff, f0, minimum_periods=4):
         "hd3_dbc": 20.0 * np.log10(third / first),
         "out_vpp": 2.0 * first,
     }
+
+
+# Noise density
+
+def density_at(freq, density, at_hz):
+    """Noise density at at_hz, interpolated in log frequency and log density."""
+    freq = check_scale(freq, density)
+    density = np.asarray(density, dtype=float)
+    if freq[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    if np.any(density <= 0):
+        raise MeasureError("noise density is not positive everywhere")
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(f"sweep {freq[0]:g} Hz to {freq[-1]:g} Hz misses {at_hz:g} Hz")
+    return 10 ** np.interp(np.log10(at_hz), np.log10(freq), np.log10(density))
 
 
 # Ac band edges
@@ -163,13 +275,14 @@ def _first_at_or_below(log_f, level_db, reference_log_f, reference_db, upward):
     return x[k - 1] + (x[k] - x[k - 1]) * y[k - 1] / (y[k - 1] - y[k])
 
 
-def ac_band(freq, z, mid_hz=1e6, drop_db=3.0, band_hz=(100e3, 20e6)):
+def ac_band(freq, z, mid_hz=1e6, drop_db=3.0, band_hz=(100e3, 20e6), leakage_hz=2e3):
     """Mid-band transimpedance, the two edges drop_db under it, the values at
-    the band's ends and the highest point below the band against mid-band."""
+    the band's ends, the highest point below the band against mid-band, and
+    the level at the leakage beat against mid-band."""
     freq = check_scale(freq, np.real(z), np.imag(z))
     if freq[0] <= 0:
         raise MeasureError("frequencies must be positive")
-    for needed in (mid_hz, *band_hz):
+    for needed in (mid_hz, *band_hz, leakage_hz):
         if not freq[0] <= needed <= freq[-1]:
             raise MeasureError(f"sweep {freq[0]:g} Hz to {freq[-1]:g} Hz misses {needed:g} Hz")
     magnitude = np.abs(z)
@@ -193,6 +306,7 @@ def ac_band(freq, z, mid_hz=1e6, drop_db=3.0, band_hz=(100e3, 20e6)):
 
     band_low, band_high = (np.interp(np.log10(f), log_f, db) for f in band_hz)
     below = np.concatenate((db[freq < band_hz[0]], [band_low]))
+    leakage_db = np.interp(np.log10(leakage_hz), log_f, db)
     return {
         "zmid_kohm": 10 ** (mid_db / 20.0) / 1e3,
         "flow_khz": 10 ** low / 1e3,
@@ -200,6 +314,7 @@ def ac_band(freq, z, mid_hz=1e6, drop_db=3.0, band_hz=(100e3, 20e6)):
         "z_100k_kohm": 10 ** (band_low / 20.0) / 1e3,
         "z_20m_kohm": 10 ** (band_high / 20.0) / 1e3,
         "peak_pct": 100.0 * (10 ** ((np.max(below) - mid_db) / 20.0) - 1.0),
+        "z_2k_db": leakage_db - mid_db,
     }
 
 
@@ -257,12 +372,15 @@ def tian_loop_gain(v_run_node, v_run_current, i_run_node, i_run_current):
         return x / (1.0 - x)
 
 
+INTEGRATOR_LAG_DEG = 5.0
+
+
 def phase_margin(freq, gain):
     """Unity-gain frequency and phase margin in degrees of a loop gain.
 
     The first fall of |T| through 1 is used. The phase is unwrapped from the
-    lowest frequency, where a negative-feedback loop sits near 0 deg, and the
-    margin is 180 deg plus the phase at the crossing.
+    lowest frequency, where a negative-feedback loop must sit within 90 deg
+    of 0 deg, and the margin is 180 deg plus the phase at the crossing.
     """
     gain = np.asarray(gain, dtype=complex)
     freq = check_scale(freq, gain.real, gain.imag)
@@ -273,6 +391,15 @@ def phase_margin(freq, gain):
     if magnitude[0] < 1:
         raise MeasureError(f"loop gain {magnitude[0]:.3g} is below 1 at the lowest "
                            f"frequency {freq[0]:g} Hz")
+
+    # An integrating loop sits a little past -90 deg, from the lag of its
+    # higher poles, so the window is shifted by that allowance. A loop of the
+    # wrong sign reads near 180 deg, or just under +90 deg for an integrator.
+    start = np.degrees(np.angle(gain[0]))
+    if not -90.0 - INTEGRATOR_LAG_DEG <= start <= 90.0 - INTEGRATOR_LAG_DEG:
+        raise MeasureError(f"loop gain has a phase of {start:.1f} deg at the lowest frequency "
+                           f"{freq[0]:g} Hz, so it is not negative feedback there")
+
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
         raise MeasureError(f"loop gain stays above 1 up to {freq[-1]:g} Hz")

@@ -13,7 +13,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 import numpy as np
 
-from argbeat import measure
+from argbeat import measure, post
 from argbeat.measure import MeasureError
 from argbeat.post import read_table
 
@@ -195,8 +195,11 @@ def read_noise(folder):
 
 
 def read_channel(folder):
-    data = _table(folder, "channel.txt", 2)
-    return data[:, 0], data[:, 1]
+    try:
+        time, vdiff, _ = post.read_channel(str(folder), "channel.txt")
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
+    return time, vdiff
 
 
 def _table(folder, name, columns):
@@ -414,7 +417,8 @@ def plot_range_profile(profile_path, text, path):
 # Datasheet set
 
 def draw(runs, out, hd3_table=None, range_profile=None):
-    """Every plot whose runs or input exist; a run that is missing fails."""
+    """Every plot of the runs, and of each input that is named; anything
+    missing fails."""
     runs, out = Path(runs), Path(out)
     stamp = read_stamp(runs)
     written = []
@@ -451,21 +455,18 @@ def draw(runs, out, hd3_table=None, range_profile=None):
     written.append(plot_offset_histogram(offsets, caption(stamp, samples[:1], extra),
                                          out / "offset_histogram.png"))
 
-    if hd3_table and Path(hd3_table).exists():
+    if hd3_table:
         written.append(plot_hd3_amplitude(hd3_table, out / "hd3_amplitude.png"))
-    elif hd3_table:
-        print(f"argbeat.plots: no {hd3_table}, so hd3_amplitude.png is not drawn", file=sys.stderr)
 
     # The profile sits in the model bench's run folder, which names its run.
-    if range_profile and Path(range_profile).exists():
+    if range_profile:
+        if not Path(range_profile).is_file():
+            raise PlotError(f"{range_profile} does not exist")
         folder = Path(range_profile).parent
         run = describe_run(folder, folder.name)
         written.append(plot_range_profile(
             range_profile, caption(stamp, [run], "Channel model fitted from this run's blocks."),
             out / "range_profile.png"))
-    elif range_profile:
-        print(f"argbeat.plots: no {range_profile}, so range_profile.png is not drawn",
-              file=sys.stderr)
     return written
 
 
@@ -479,9 +480,8 @@ def build_parser():
     plots = kinds.add_parser("draw", help="draw every plot from the runs")
     plots.add_argument("--runs", required=True, help="folder of the runs")
     plots.add_argument("--out", required=True, help="folder for the PNG files")
-    plots.add_argument("--hd3-table", help="markdown table of HD3 against amplitude, if it exists")
-    plots.add_argument("--range-profile",
-                       help="range_profile.txt in a run folder of the model bench, if it exists")
+    plots.add_argument("--hd3-table", help="markdown table of HD3 against amplitude")
+    plots.add_argument("--range-profile", help="range_profile.txt in a run folder of the model bench")
     return parser
 
 

@@ -10,8 +10,10 @@ import numpy as np
 from argbeat import measure
 from argbeat.measure import MeasureError
 
-TARGET_OHM = 2.0e3
+# target transimpedance of each range, by the deck's short_range flag
+RANGE_OHM = {0: 2.0e3, 1: 1.0e3}
 UNNULLED_V = 100e-3
+NOISE_HZ = 1e6
 TIAN_COLUMNS = 9
 
 
@@ -67,12 +69,33 @@ def read_table(folder, file, columns):
     return parse_table(text, columns, file)
 
 
+def read_channel(folder, file):
+    """Time, output and target transimpedance of a channel record."""
+    data = read_table(folder, file, 3)
+    flags = np.unique(data[:, 2])
+    if flags.size != 1 or flags[0] not in RANGE_OHM:
+        shown = ", ".join(f"{flag:g}" for flag in flags[:4])
+        raise MeasureError(f"{file} short_range column holds {shown}, expected one value, "
+                           f"0 or 1, on every row")
+    return data[:, 0], data[:, 1], RANGE_OHM[int(flags[0])]
+
+
 # Commands
 
 def run_channel(args, folder):
+    time, vdiff, target_ohm = read_channel(folder, args.file)
+    return measure.channel(time, vdiff, args.tone_hz, args.tone_amp, args.start,
+                           target_ohm, UNNULLED_V)
+
+
+def run_range_switch(args, folder):
     data = read_table(folder, args.file, 2)
-    return measure.channel(data[:, 0], data[:, 1], args.tone_hz, args.tone_amp,
-                           args.start, TARGET_OHM, UNNULLED_V)
+    return measure.range_switch(data[:, 0], data[:, 1], args.tone_hz, args.tone_amp, args.edges)
+
+
+def run_noise(args, folder):
+    data = read_table(folder, args.file, 2)
+    return {"in_1mhz_pa": 1e12 * measure.density_at(data[:, 0], data[:, 1], NOISE_HZ)}
 
 
 def run_hd3(args, folder):
@@ -133,6 +156,13 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
+def times(text):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of times with commas") from None
+
+
 def build_parser():
     parser = Parser(prog="argbeat.post", description="Print the figures of one bench run.")
     kinds = parser.add_subparsers(dest="kind", required=True)
@@ -146,6 +176,15 @@ def build_parser():
     channel.add_argument("--file", default="channel.txt")
     channel.set_defaults(run=run_channel)
 
+    switch = kinds.add_parser("range_switch", help="settling after each range change")
+    switch.add_argument("--tone-hz", type=float, required=True)
+    switch.add_argument("--tone-amp", type=float, required=True,
+                        help="differential current amplitude of the tone, in A")
+    switch.add_argument("--edges", type=times, required=True,
+                        help="comma-separated times of the range changes, in s")
+    switch.add_argument("--file", default="range_switch.txt")
+    switch.set_defaults(run=run_range_switch)
+
     hd3 = kinds.add_parser("hd3", help="third harmonic of a sine output")
     hd3.add_argument("--f0", type=float, required=True)
     hd3.add_argument("--file", default="hd3.txt")
@@ -154,6 +193,10 @@ def build_parser():
     ac = kinds.add_parser("ac", help="mid-band transimpedance and -3 dB edges")
     ac.add_argument("--file", default="ac.txt")
     ac.set_defaults(run=run_ac)
+
+    noise = kinds.add_parser("noise", help="input noise density at 1 MHz")
+    noise.add_argument("--file", default="noise.txt")
+    noise.set_defaults(run=run_noise)
 
     loop = kinds.add_parser("loop", help="phase margin with a pair of Tian probes")
     loop.add_argument("--mode", choices=["dm", "cm"], required=True)

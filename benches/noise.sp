@@ -1,7 +1,7 @@
 * noise: input-referred current noise with the mixer noiseless
 .include ../ip/tia.spice
 .include harness.inc
-xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 tia
+xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 {vdd}
 iin inn inp dc 0 ac 1
 
@@ -16,12 +16,7 @@ noise v(outp, outn) iin dec 20 100k 20meg
 let out_noise = 1e6 * onoise_total
 echo out_uv = $&out_noise
 setplot previous
-let at_1mhz = vecmax(inoise_spectrum * (abs(frequency - 1e6) lt 1))
-let in_noise = 1e12 * at_1mhz
-echo in_1mhz_pa = $&in_noise
-let out_noise_1mhz = 1e9 * vecmax(onoise_spectrum * (abs(frequency - 1e6) lt 1))
-echo out_1mhz_nv = $&out_noise_1mhz
-* input-referred spectrum for the datasheet plot
+* input-referred spectrum, read at 1 MHz by the post and drawn for the datasheet
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum

@@ -47,7 +47,7 @@ def test_bin_ranges():
 def test_radar_equation_car():
     # 1 dBm, 20 dBi, 77 GHz, 100 m^2 at 100 m: -100.16 dBm
     power = chirp.received_power_w(CAR_TX_W, CAR_GAIN, CAR_RCS_M2, CAR_RANGE_M, CARRIER_HZ)
-    assert power == pytest.approx(9.630e-14, rel=1e-3)
+    assert power == pytest.approx(9.630e-14, rel=1e-3, abs=0)
     half_range = chirp.received_power_w(CAR_TX_W, CAR_GAIN, CAR_RCS_M2, CAR_RANGE_M / 2, CARRIER_HZ)
     assert half_range / power == pytest.approx(16.0)
 

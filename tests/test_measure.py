@@ -216,14 +216,29 @@ def test_ac_band_takes_the_edges_nearest_mid_band():
     assert figures["fhigh_mhz"] == pytest.approx(10 ** (7 + 3 / 20) / 1e6)
 
 
-# Sweeps that miss the lower edge, the upper edge, 20 MHz (both edges inside)
-# and 100 kHz (likewise)
-@pytest.mark.parametrize("start_decade, stop_decade, low_hz, high_hz", [
-    (5, 9, 20e3, 40e6), (2, 7, 20e3, 40e6), (2, 7.2, 20e3, 5e6), (5.1, 9, 300e3, 40e6)])
-def test_ac_band_fails_on_a_sweep_that_misses(start_decade, stop_decade, low_hz, high_hz):
+def test_ac_band_leakage_beat_against_mid_band():
+    # first-order high-pass at 10 kHz under a 40 MHz pole, in closed form
+    freq = np.logspace(2, 9, 351)
+    figures = measure.ac_band(freq, band_pass(freq, 2000, 10e3, 40e6))
+    high_pass_db = 20 * np.log10(0.2 / np.sqrt(1 + 0.2**2)) - 20 * np.log10(100 / np.sqrt(1 + 100**2))
+    low_pass_db = 10 * np.log10(1 + (1e6 / 40e6) ** 2) - 10 * np.log10(1 + (2e3 / 40e6) ** 2)
+    assert figures["z_2k_db"] == pytest.approx(high_pass_db + low_pass_db, abs=0.01)
+    assert figures["z_2k_db"] == pytest.approx(-14.147, abs=0.01)
+
+
+# Sweeps that miss the lower edge, the upper edge, 20 MHz, 100 kHz and 2 kHz,
+# each with everything else inside
+@pytest.mark.parametrize("start_decade, stop_decade, low_hz, high_hz, reason", [
+    (3, 9, 300, 40e6, "no lower"),
+    (2, 9, 20e3, 5e9, "no upper"),
+    (2, 7.2, 20e3, 5e6, "misses 2e[+]07 Hz"),
+    (5.1, 9, 300e3, 40e6, "misses 100000 Hz"),
+    (3.5, 9, 20e3, 40e6, "misses 2000 Hz"),
+])
+def test_ac_band_fails_on_a_sweep_that_misses(start_decade, stop_decade, low_hz, high_hz, reason):
     freq = np.logspace(start_decade, stop_decade, 201)
     z = band_pass(freq, 2000, low_hz, high_hz)
-    with pytest.raises(MeasureError, match="misses|no lower|no upper"):
+    with pytest.raises(MeasureError, match=reason):
         measure.ac_band(freq, z)
 
 
@@ -299,9 +314,210 @@ def test_phase_margin_of_integrator_loop():
     assert margin == pytest.approx(90 - np.degrees(np.arctan(expected_unity / 1e6)), abs=0.05)
 
 
+def radian_loop(freq, gain, p1, p2):
+    s = 2j * np.pi * freq
+    return gain / ((1 + s / p1) * (1 + s / p2))
+
+
+def radian_loop_margin(gain, p1, p2):
+    # |T| = 1 where (1 + w^2/p1^2)(1 + w^2/p2^2) = gain^2, a quadratic in w^2
+    a, b = 1 / p1**2, 1 / p2**2
+    w = np.sqrt((-(a + b) + np.sqrt((a + b) ** 2 + 4 * a * b * (gain**2 - 1))) / (2 * a * b))
+    return w / (2 * np.pi), 180 - np.degrees(np.arctan(w / p1) + np.arctan(w / p2))
+
+
+def test_phase_margin_of_the_right_sign():
+    freq = np.logspace(1, 10, 1801)
+    unity, margin = measure.phase_margin(freq, radian_loop(freq, 1000, 1e4, 5e6))
+    expected_unity, expected_margin = radian_loop_margin(1000, 1e4, 5e6)
+    assert unity == pytest.approx(expected_unity, rel=1e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.05)
+    assert expected_margin == pytest.approx(38.8, abs=0.1)
+
+
+def test_phase_margin_rejects_the_wrong_sign():
+    freq = np.logspace(1, 10, 1801)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.phase_margin(freq, radian_loop(freq, -1000, 1e4, 5e6))
+
+
+def test_phase_margin_rejects_an_integrator_of_the_wrong_sign():
+    freq = np.logspace(2, 10, 1601)
+    s = 1j * freq
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.phase_margin(freq, -1e6 / s / (1 + s / 1e7))
+
+
+# a servo-like loop at 100 Hz: -70 deg from a pole at 36 Hz, and a bare integrator
+@pytest.mark.parametrize("first_pole_hz", [100 / np.tan(np.radians(70)), 0])
+def test_phase_margin_keeps_integrating_loops(first_pole_hz):
+    freq = np.logspace(2, 9, 1401)
+    s = 1j * freq
+    gain = 1e5 / (s + first_pole_hz) / (1 + s / 1e5)
+    unity = brentq(lambda f: abs(1e5 / (1j * f + first_pole_hz) / (1 + 1j * f / 1e5)) - 1, 1e2, 1e9)
+    expected = 180 - np.degrees(np.arctan2(unity, first_pole_hz) + np.arctan(unity / 1e5))
+    assert np.degrees(np.angle(gain[0])) < -69
+    assert measure.phase_margin(freq, gain)[1] == pytest.approx(expected, abs=0.05)
+
+
+def servo_inside(freq):
+    """An amplifier loop with a servo path that overrides it at low frequency."""
+    s = 1j * freq
+    return 100 / ((1 + s / 4e5) * (1 + s / 2e8)) - 300 / (1 + s / 3e3)
+
+
+def test_phase_margin_of_a_loop_with_the_servo_inside():
+    # below the servo's corner the loop reads -180 deg, so it is swept from 100 kHz
+    from_100_hz = np.logspace(2, 9, 1121)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.phase_margin(from_100_hz, servo_inside(from_100_hz))
+
+    freq = np.logspace(5, 9, 641)
+    unity, margin = measure.phase_margin(freq, servo_inside(freq))
+    expected_unity = brentq(lambda f: abs(servo_inside(f)) - 1, 1e6, 1e9)
+    assert unity == pytest.approx(expected_unity, rel=1e-3)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(servo_inside(expected_unity))),
+                                   abs=0.05)
+
+
 def test_phase_margin_needs_a_crossing():
     freq = np.logspace(2, 9, 351)
     with pytest.raises(MeasureError):
         measure.phase_margin(freq, two_pole(freq, 1e9, 1e4, 5e6))
     with pytest.raises(MeasureError):
         measure.phase_margin(freq, two_pole(freq, 0.5, 1e4, 5e6))
+
+
+# Noise density
+
+# ten points a decade, with 1 MHz halfway between two of them
+OFF_GRID = 10 ** np.arange(5.05, 7.3, 0.1)
+
+
+def test_noise_density_of_a_flat_spectrum():
+    density = np.full_like(OFF_GRID, 5e-12)
+    assert 1e12 * measure.density_at(OFF_GRID, density, 1e6) == pytest.approx(5, rel=1e-12)
+
+
+def test_noise_density_of_a_power_law_is_read_in_log_log():
+    freq = OFF_GRID
+    density = 3e-12 * (freq / 1e5) ** -0.7
+    picked = 1e12 * measure.density_at(freq, density, 1e6)
+    assert picked == pytest.approx(3 * 10**-0.7, rel=1e-9)
+    assert picked == pytest.approx(0.5986, rel=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(1.1e6, 20e6), (100e3, 0.9e6)])
+def test_noise_density_fails_where_the_sweep_misses(start, stop):
+    freq = np.logspace(np.log10(start), np.log10(stop), 30)
+    with pytest.raises(MeasureError, match="misses"):
+        measure.density_at(freq, np.full_like(freq, 5e-12), 1e6)
+
+
+def test_noise_density_must_be_positive():
+    freq = np.logspace(5, 7, 41)
+    density = np.full_like(freq, 5e-12)
+    density[20] = 0
+    with pytest.raises(MeasureError):
+        measure.density_at(freq, density, 1e6)
+
+
+# Settling after a range change
+
+TONE_HZ, PERIOD = 2e6, 0.5e-6
+LONG_V, SHORT_V = 0.2, 0.1
+
+
+def range_record(tau=(1.5e-6, 0.6e-6), offset=(0.0, 0.0), offset_tau=(1e-6, 1e-6),
+                 edges=(10e-6, 30e-6), step=5e-9, stop=50e-6):
+    """Tone of 100 uA through 2 kOhm, then 1 kOhm after the first edge and
+    2 kOhm after the second, each relaxing to its new amplitude with its own
+    time constant, and a mean that decays from offset after each edge."""
+    time = np.arange(0, stop + step / 2, step)
+    amplitude = np.full_like(time, LONG_V)
+    mean = np.zeros_like(time)
+    levels = [LONG_V, SHORT_V, LONG_V]
+    bounds = list(edges) + [np.inf]
+    for k, edge in enumerate(edges):
+        inside = (time >= edge) & (time < bounds[k + 1])
+        since = time[inside] - edge
+        amplitude[inside] = levels[k + 1] + (levels[k] - levels[k + 1]) * np.exp(-since / tau[k])
+        mean[inside] = offset[k] * np.exp(-since / offset_tau[k])
+    return time, amplitude * np.sin(2 * np.pi * TONE_HZ * time + 0.4) + mean
+
+
+def amplitude_time(tau, start_v, end_v):
+    return tau * np.log(abs(start_v - end_v) / (0.01 * end_v))
+
+
+def test_range_switch_amplitude_settling_time():
+    figures = measure.range_switch(*range_record(), TONE_HZ, 100e-6, [10e-6, 30e-6])
+    assert list(figures) == ["settle_us", "settle_edge1_us", "settle_edge2_us",
+                             "z_edge1_kohm", "z_edge2_kohm"]
+    to_short = amplitude_time(1.5e-6, LONG_V, SHORT_V)
+    to_long = amplitude_time(0.6e-6, SHORT_V, LONG_V)
+    # a window's amplitude averages one period, so it reads up to a period late
+    assert to_short <= figures["settle_edge1_us"] * 1e-6 <= to_short + PERIOD
+    assert to_long <= figures["settle_edge2_us"] * 1e-6 <= to_long + PERIOD
+    assert figures["settle_us"] == figures["settle_edge1_us"]
+    assert figures["z_edge1_kohm"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["z_edge2_kohm"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_range_switch_catches_a_time_constant_twice_as_long():
+    fast = measure.range_switch(*range_record(tau=(0.75e-6, 0.6e-6)), TONE_HZ, 100e-6,
+                                [10e-6, 30e-6])
+    slow = measure.range_switch(*range_record(tau=(1.5e-6, 0.6e-6)), TONE_HZ, 100e-6,
+                                [10e-6, 30e-6])
+    to_short = amplitude_time(0.75e-6, LONG_V, SHORT_V)
+    assert to_short <= fast["settle_edge1_us"] * 1e-6 <= to_short + PERIOD
+    assert slow["settle_edge1_us"] - fast["settle_edge1_us"] > 2.5
+
+
+def test_range_switch_mean_settling_time():
+    # an instant switch, and 50 mV decaying to the 10 mV bound after the first edge
+    record = range_record(tau=(1e-12, 1e-12), offset=(50e-3, 0.0), offset_tau=(2e-6, 1e-6))
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6])
+    expected = 2e-6 * np.log(5)
+    assert expected <= figures["settle_edge1_us"] * 1e-6 <= expected + PERIOD
+    assert 0 < figures["settle_edge2_us"] <= 0.5
+
+
+@pytest.mark.parametrize("slow_edge", [1, 2])
+def test_range_switch_takes_the_worse_edge(slow_edge):
+    tau = (2e-6, 0.4e-6) if slow_edge == 1 else (0.4e-6, 2e-6)
+    figures = measure.range_switch(*range_record(tau=tau), TONE_HZ, 100e-6, [10e-6, 30e-6])
+    slow_time = amplitude_time(2e-6, *((LONG_V, SHORT_V) if slow_edge == 1 else (SHORT_V, LONG_V)))
+    assert figures["settle_us"] == figures[f"settle_edge{slow_edge}_us"]
+    assert figures[f"settle_edge{3 - slow_edge}_us"] < 2.5
+    assert slow_time <= figures["settle_us"] * 1e-6 <= slow_time + PERIOD
+
+
+def test_range_switch_that_never_settles_reads_the_segment():
+    # 20 mV left on the output until the second edge
+    record = range_record(offset=(20e-3, 0.0), offset_tau=(1.0, 1e-6))
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6])
+    assert figures["settle_edge1_us"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["settle_us"] == pytest.approx(20.0, rel=1e-9)
+    to_long = amplitude_time(0.6e-6, SHORT_V, LONG_V)
+    assert to_long <= figures["settle_edge2_us"] * 1e-6 <= to_long + PERIOD
+
+
+def test_range_switch_on_a_grid_that_misses_the_windows():
+    record = range_record(step=7.3e-9)
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6])
+    to_short = amplitude_time(1.5e-6, LONG_V, SHORT_V)
+    assert to_short <= figures["settle_edge1_us"] * 1e-6 <= to_short + PERIOD
+
+
+@pytest.mark.parametrize("edges", [
+    [10e-6, 60e-6], [-5e-6, 30e-6], [0.2e-6, 30e-6], [30e-6, 10e-6], [10e-6, 46e-6], [],
+])
+def test_range_switch_rejects_edges(edges):
+    with pytest.raises(MeasureError):
+        measure.range_switch(*range_record(), TONE_HZ, 100e-6, edges)
+
+
+def test_range_switch_rejects_a_coarse_record():
+    with pytest.raises(MeasureError, match="coarse"):
+        measure.range_switch(*range_record(step=20e-9), TONE_HZ, 100e-6, [10e-6, 30e-6])

@@ -102,13 +102,14 @@ def test_hd3_of_a_cubic_term():
 def test_resistor_noise_alone_is_4kT_over_Z():
     channel = Channel(make_core(en_white=0.0), make_servo(), 127.0, 8)
     expected = np.sqrt(4 * 1.380649e-23 * 400.15 / 2000)
-    assert channel.input_noise(np.array([1e6]))[0] == pytest.approx(expected, rel=1e-9)
+    assert channel.input_noise(np.array([1e6]))[0] == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_amplifier_noise_goes_through_the_noise_gain():
     channel = Channel(make_core(en_corner_hz=0.0), make_servo(), 27.0, 8)
     # at low frequency 1/Zs + 1/Z = 1/2k + 1/2k
-    assert channel.amplifier_noise(np.array([1e3]))[0] == pytest.approx(5e-9 * 1e-3, rel=1e-4)
+    noise = channel.amplifier_noise(np.array([1e3]))[0]
+    assert noise == pytest.approx(5e-9 * 1e-3, rel=1e-4, abs=0)
 
 
 def test_white_noise_integrates_to_its_bandwidth():
@@ -232,15 +233,21 @@ def test_target_currents_follow_the_radar_equation():
     assert 80e-9 < car.current_a() < 95e-9
 
 
-def test_each_target_reads_at_its_own_bin_in_both_orders():
+@pytest.mark.parametrize("strong_bin, weak_bin", [(666, 667), (667, 666)])
+def test_each_target_reads_at_its_own_bin_in_both_orders(strong_bin, weak_bin):
     channel = Channel(make_core(), make_servo(), 27.0, 8)
-    strong, weak = model.Target("strong", 666, 100.0), model.Target("weak", 667, 2.0)
-    first, _ = model.range_figures(channel, 7, (strong, model.Target("weak", 667, 2.0)))
-    second, _ = model.range_figures(channel, 7, (model.Target("strong", 667, 100.0),
-                                                 model.Target("weak", 666, 2.0)))
-    assert first["snr_strong_db"] - first["snr_weak_db"] == pytest.approx(17.0, abs=1.0)
-    assert second["snr_strong_db"] - second["snr_weak_db"] == pytest.approx(17.0, abs=1.0)
-    assert weak.bin == 667
+    weak = model.Target("weak", weak_bin, 2.0)
+    targets = (model.Target("strong", strong_bin, 100.0), weak)
+    figures, profile = model.range_figures(channel, 7, targets)
+    assert figures["snr_strong_db"] - figures["snr_weak_db"] == pytest.approx(17.0, abs=1.0)
+
+    # the weak figure comes from the weak target's own bin, which holds its tone
+    floor = model.target_floor(targets)
+    assert figures["snr_weak_db"] == pytest.approx(chirp.bin_snr_db(profile, weak_bin, floor),
+                                                   abs=1e-9)
+    tone_v = weak.current_a() * abs(channel.transimpedance(weak_bin * chirp.BIN_HZ))
+    assert profile[weak_bin] == pytest.approx(tone_v, rel=0.15, abs=0)
+    assert profile[strong_bin] > 5 * profile[weak_bin]
 
 
 def test_floor_keeps_clear_of_the_targets():

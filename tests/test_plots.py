@@ -24,8 +24,10 @@ def leakage_record(step_v=0.1, tau_s=30e-6):
     return time, settle + 0.2 * np.sin(2 * np.pi * 2e6 * time + 0.3)
 
 
-def write_channel(folder, time, vdiff):
-    lines = [" time vdiff"] + [f" {t:.10e} {v:.10e}" for t, v in zip(time, vdiff)]
+def write_channel(folder, time, vdiff, short_range=None):
+    short_range = np.zeros_like(time) if short_range is None else short_range
+    lines = [" time vdiff short_range"] + [f" {t:.10e} {v:.10e} {r:.10e}"
+                                           for t, v, r in zip(time, vdiff, short_range)]
     (folder / "channel.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -128,7 +130,31 @@ def test_read_ac():
 def test_read_noise():
     frequency, density = plots.read_noise(RUN)
     assert frequency[1] == 1e6
-    assert density[1] == pytest.approx(8.93e-12)
+    assert density[1] == pytest.approx(8.93e-12, abs=0)
+
+
+def test_read_channel_in_either_range(tmp_path):
+    time, vdiff = leakage_record()
+    for flag in (0, 1):
+        write_channel(tmp_path, time, vdiff, np.full_like(time, flag))
+        read_time, read_vdiff = plots.read_channel(tmp_path)
+        assert np.allclose(read_time, time, rtol=1e-9, atol=0)
+        assert np.allclose(read_vdiff, vdiff, rtol=1e-9, atol=1e-15)
+
+
+def test_read_channel_rejects_a_mixed_range(tmp_path):
+    time, vdiff = leakage_record()
+    write_channel(tmp_path, time, vdiff, np.where(time < 100e-6, 0.0, 1.0))
+    with pytest.raises(PlotError, match="short_range"):
+        plots.read_channel(tmp_path)
+
+
+def test_read_channel_rejects_two_columns(tmp_path):
+    time, vdiff = leakage_record()
+    lines = [" time vdiff"] + [f" {t:.10e} {v:.10e}" for t, v in zip(time, vdiff)]
+    (tmp_path / "channel.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(PlotError, match="header has 2 columns"):
+        plots.read_channel(tmp_path)
 
 
 def test_read_offset():
@@ -225,11 +251,21 @@ def test_draw_writes_small_plots(tmp_path):
         assert path.stat().st_size < 100_000
 
 
-def test_draw_skips_inputs_not_yet_there(tmp_path):
+@pytest.mark.parametrize("missing", ["hd3_table", "range_profile"])
+def test_draw_fails_on_a_missing_input(tmp_path, missing):
     runs = make_runs(tmp_path / "runs")
-    written = plots.draw(runs, tmp_path / "img", tmp_path / "none.md", tmp_path / "none.txt")
-    assert len(written) == 4
-    assert not (tmp_path / "img/hd3_amplitude.png").exists()
+    inputs = {"hd3_table": CASES / "hd3_amplitude.md",
+              "range_profile": runs / "model/spec/model/tt/range_profile.txt"}
+    inputs[missing] = runs / "model/spec/model/tt/none.txt"
+    with pytest.raises(PlotError, match="none.txt"):
+        plots.draw(runs, tmp_path / "img", **inputs)
+
+
+def test_draw_leaves_out_inputs_not_named(tmp_path):
+    runs = make_runs(tmp_path / "runs")
+    written = plots.draw(runs, tmp_path / "img")
+    assert [path.name for path in written] == [
+        "transimpedance.png", "input_noise.png", "leakage_step.png", "offset_histogram.png"]
 
 
 def test_draw_fails_on_a_garbled_input(tmp_path):

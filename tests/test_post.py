@@ -54,11 +54,14 @@ def hd3_record():
     return time, x - 0.05 * x**3
 
 
+def z_at(freq):
+    s = 1j * freq
+    return 2000 * (s / 20e3) / (1 + s / 20e3) / (1 + s / 40e6)
+
+
 def ac_record(start=1e2, stop=1e9):
     freq = np.logspace(np.log10(start), np.log10(stop), int(50 * np.log10(stop / start)) + 1)
-    s = 1j * freq
-    z = 2000 * (s / 20e3) / (1 + s / 20e3) / (1 + s / 40e6)
-    return freq, z
+    return freq, z_at(freq)
 
 
 TIAN_NAMES = ["frequency", "v(ota_outp)", "v(ota_outp)", "v(ota_outn)", "v(ota_outn)",
@@ -126,8 +129,12 @@ def test_parse_table_rejects(text):
 
 # Commands
 
+def write_channel_record(path, time, vdiff, short_range=0):
+    write_table(path, ["time", "vdiff", "short_range"], time, vdiff, np.full_like(time, short_range))
+
+
 def test_channel_low_gain_is_not_hidden_by_small_residual(tmp_path):
-    write_table(tmp_path / "channel.txt", ["time", "vdiff"], *channel_record(0.88 * 2000, 0.5e-3))
+    write_channel_record(tmp_path / "channel.txt", *channel_record(0.88 * 2000, 0.5e-3))
     result = run_post(tmp_path, "channel", "--tone-hz", "2e6", "--tone-amp", "100e-6",
                       "--from", "300e-6", "--file", "channel.txt")
     values = figures(result)
@@ -138,11 +145,19 @@ def test_channel_low_gain_is_not_hidden_by_small_residual(tmp_path):
 
 
 def test_channel_residual_can_be_the_worse_term(tmp_path):
-    write_table(tmp_path / "channel.txt", ["time", "vdiff"], *channel_record(1.97 * 1000, -6e-3))
+    write_channel_record(tmp_path / "channel.txt", *channel_record(1.97 * 1000, -6e-3))
     values = figures(run_post(tmp_path, "channel", "--tone-hz", "2e6", "--tone-amp", "100e-6",
                               "--from", "300e-6"))
     assert values["residual_mv"] == pytest.approx(-6, rel=1e-5)
     assert values["error_pct"] == pytest.approx(6, rel=1e-5)
+
+
+@pytest.mark.parametrize("short_range, error_pct", [(1, 3.0), (0, 51.5)])
+def test_channel_judges_the_range_it_ran_in(tmp_path, short_range, error_pct):
+    write_channel_record(tmp_path / "channel.txt", *channel_record(970, 0.2e-3), short_range)
+    values = figures(run_post(tmp_path, *CHANNEL))
+    assert values["z_kohm"] == pytest.approx(0.97, rel=1e-5)
+    assert values["error_pct"] == pytest.approx(error_pct, rel=1e-4)
 
 
 def test_hd3_command_reads_current_folder(tmp_path):
@@ -160,10 +175,12 @@ def test_ac_command(tmp_path):
     write_table(tmp_path / "ac.txt", ["frequency", "zr", "zi"], freq, z.real, z.imag)
     values = figures(run_post(tmp_path, "ac"))
     assert list(values) == ["zmid_kohm", "flow_khz", "fhigh_mhz", "z_100k_kohm", "z_20m_kohm",
-                            "peak_pct"]
+                            "peak_pct", "z_2k_db"]
     assert values["zmid_kohm"] == pytest.approx(2.0, rel=1e-3)
     assert values["flow_khz"] == pytest.approx(20, rel=5e-3)
     assert values["fhigh_mhz"] == pytest.approx(40, rel=5e-3)
+    assert values["z_2k_db"] == pytest.approx(20 * np.log10(abs(z_at(2e3)) / abs(z_at(1e6))), abs=0.01)
+    assert values["z_2k_db"] == pytest.approx(-20.04, abs=0.01)
 
 
 @pytest.mark.parametrize("mode", ["dm", "cm"])
@@ -187,14 +204,75 @@ def test_loop_prints_the_worst_margin(tmp_path, mode, tags):
     assert values["pm_deg"] == pytest.approx(margin_15, abs=0.2)
 
 
+def noise_record(density_at, start=1e5, stop=20e6, per_decade=20, offset=0.5):
+    """A noise sweep whose points fall between the decades' round numbers."""
+    decades = np.log10(start) + (np.arange(int(per_decade * np.log10(stop / start))) + offset) / per_decade
+    freq = 10**decades
+    return freq, density_at(freq)
+
+
+@pytest.mark.parametrize("density_at, expected_pa", [
+    (lambda f: np.full_like(f, 5e-12), 5.0),
+    (lambda f: 3e-12 * (f / 1e5) ** -0.7, 3 * 10**-0.7),
+])
+def test_noise_reads_the_input_noise_at_one_megahertz(tmp_path, density_at, expected_pa):
+    freq, density = noise_record(density_at)
+    assert not np.any(np.isclose(freq, 1e6, rtol=1e-3))
+    write_table(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], freq, density)
+    values = figures(run_post(tmp_path, "noise", "--file", "noise.txt"))
+    assert list(values) == ["in_1mhz_pa"]
+    assert values["in_1mhz_pa"] == pytest.approx(expected_pa, rel=1e-5)
+
+
+def write_noise(folder, start=1e5, stop=20e6):
+    freq, density = noise_record(lambda f: np.full_like(f, 5e-12), start, stop)
+    write_table(folder / "noise.txt", ["frequency", "inoise_spectrum"], freq, density)
+
+
+def range_switch_record(tau_short=1.5e-6, tau_long=0.6e-6):
+    """2 kOhm, then 1 kOhm from 10 us and 2 kOhm again from 30 us, each step
+    relaxing with its own time constant, 100 uA of tone at 2 MHz."""
+    time = np.arange(10001) * 5e-9
+    amplitude = np.full_like(time, 0.2)
+    short = (time >= 10e-6) & (time < 30e-6)
+    amplitude[short] = 0.1 + 0.1 * np.exp(-(time[short] - 10e-6) / tau_short)
+    back = time >= 30e-6
+    amplitude[back] = 0.2 - 0.1 * np.exp(-(time[back] - 30e-6) / tau_long)
+    return time, amplitude * np.sin(2 * np.pi * 2e6 * time)
+
+
+RANGE_SWITCH = ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6",
+                "--edges", "10e-6,30e-6", "--file", "range_switch.txt"]
+
+
+def write_range_switch(folder, edit=None):
+    write_table(folder / "range_switch.txt", ["time", "vdiff"], *range_switch_record())
+    if edit:
+        lines = (folder / "range_switch.txt").read_text().splitlines()
+        (folder / "range_switch.txt").write_text("\n".join(edit(lines)) + "\n")
+
+
+def test_range_switch_command(tmp_path):
+    write_range_switch(tmp_path)
+    values = figures(run_post(tmp_path, *RANGE_SWITCH))
+    assert list(values) == ["settle_us", "settle_edge1_us", "settle_edge2_us",
+                            "z_edge1_kohm", "z_edge2_kohm"]
+    to_short = 1.5 * np.log(0.1 / 0.001)
+    to_long = 0.6 * np.log(0.1 / 0.002)
+    assert to_short <= values["settle_edge1_us"] <= to_short + 0.5
+    assert to_long <= values["settle_edge2_us"] <= to_long + 0.5
+    assert values["settle_us"] == values["settle_edge1_us"]
+    assert values["z_edge1_kohm"] == pytest.approx(1.0, rel=1e-3)
+    assert values["z_edge2_kohm"] == pytest.approx(2.0, rel=1e-3)
+
+
 # Failures: a reason on stderr, a non-zero exit and no figure
 
 CHANNEL = ["channel", "--tone-hz", "2e6", "--tone-amp", "100e-6", "--from", "300e-6"]
 
 
-def write_channel(folder, edit=None):
-    time, vdiff = channel_record()
-    write_table(folder / "channel.txt", ["time", "vdiff"], time, vdiff)
+def write_channel(folder, edit=None, short_range=0):
+    write_channel_record(folder / "channel.txt", *channel_record(), short_range)
     if edit:
         lines = (folder / "channel.txt").read_text().splitlines()
         (folder / "channel.txt").write_text("\n".join(edit(lines)) + "\n")
@@ -228,15 +306,21 @@ FAILURES = {
     "channel missing": (CHANNEL, lambda folder: None),
     "channel empty": (CHANNEL, lambda folder: (folder / "channel.txt").write_text("")),
     "channel header only": (CHANNEL, lambda folder: write_channel(folder, lambda lines: lines[:1])),
-    "channel short row": (CHANNEL, lambda folder: write_channel(folder, replace_line(900, " 3.0e-04"))),
-    "channel long row": (CHANNEL, lambda folder: write_channel(folder, replace_line(900, " 3.0e-04 0.1 0.2"))),
-    "channel nan": (CHANNEL, lambda folder: write_channel(folder, replace_line(1500, " 3.035e-04 nan"))),
-    "channel inf": (CHANNEL, lambda folder: write_channel(folder, replace_line(1500, " 3.035e-04 inf"))),
-    "channel word": (CHANNEL, lambda folder: write_channel(folder, replace_line(1500, " 3.035e-04 high"))),
+    "channel short row": (CHANNEL, lambda folder: write_channel(folder, replace_line(900, " 3.0e-04 0.1"))),
+    "channel long row": (CHANNEL, lambda folder: write_channel(folder, replace_line(900, " 3.0e-04 0.1 0 0.2"))),
+    "channel nan": (CHANNEL, lambda folder: write_channel(folder, replace_line(1500, " 3.035e-04 nan 0"))),
+    "channel inf": (CHANNEL, lambda folder: write_channel(folder, replace_line(1500, " 3.035e-04 inf 0"))),
+    "channel word": (CHANNEL, lambda folder: write_channel(folder, replace_line(1500, " 3.035e-04 high 0"))),
+    "channel no range column": (CHANNEL, lambda folder: write_table(
+        folder / "channel.txt", ["time", "vdiff"], *channel_record())),
+    "channel mixed range": (CHANNEL, lambda folder: write_channel(
+        folder, lambda lines: lines[:1500] + [line.rsplit(None, 1)[0] + " 1" for line in lines[1500:]])),
+    "channel range 2": (CHANNEL, lambda folder: write_channel(folder, short_range=2)),
+    "channel range half": (CHANNEL, lambda folder: write_channel(folder, short_range=0.5)),
     "channel time repeats": (CHANNEL, lambda folder: write_channel(
         folder, lambda lines: lines[:1000] + [lines[999]] + lines[1000:])),
     "channel header count": (CHANNEL, lambda folder: write_channel(
-        folder, replace_line(0, " time vdiff vcm"))),
+        folder, replace_line(0, " time vdiff short_range vcm"))),
     "channel no header": (CHANNEL, lambda folder: write_channel(folder, lambda lines: lines[1:])),
     "channel nine periods": (["channel", "--tone-hz", "2e6", "--tone-amp", "100e-6",
                               "--from", "301.6e-6"], write_channel),
@@ -251,6 +335,7 @@ FAILURES = {
     "ac no lower edge": (["ac"], lambda folder: write_ac(folder, start=1e5)),
     "ac no upper edge": (["ac"], lambda folder: write_ac(folder, stop=1e7)),
     "ac misses 1 MHz": (["ac"], lambda folder: write_ac(folder, stop=9e5)),
+    "ac misses 2 kHz": (["ac"], lambda folder: write_ac(folder, start=3e3)),
     "loop missing run": (["loop", "--mode", "dm", "--tags", "code0"], lambda folder: (
         write_tian(folder, "code0", "dm", 750, 1e4, 5e6), (folder / "tian_i_code0.txt").unlink())),
     "loop garbled run": (["loop", "--mode", "dm", "--tags", "code0"], write_garbled_tian),
@@ -267,6 +352,33 @@ FAILURES = {
         write_tian(folder, "code15", "dm", 150, 1e4, 3e6))),
     "loop wrong mode": (["loop", "--mode", "cm", "--tags", "code0"], lambda folder: write_tian(
         folder, "code0", "dm", 750, 1e4, 5e6)),
+    "loop wrong sign": (["loop", "--mode", "dm", "--tags", "code0"], lambda folder: write_tian(
+        folder, "code0", "dm", -750, 1e4, 5e6)),
+    "noise missing": (["noise", "--file", "noise.txt"], lambda folder: None),
+    "noise starts above 1 MHz": (["noise"], lambda folder: write_noise(folder, start=1.1e6)),
+    "noise stops below 1 MHz": (["noise"], lambda folder: write_noise(folder, stop=0.9e6)),
+    "noise word": (["noise"], lambda folder: (write_noise(folder), (folder / "noise.txt").write_text(
+        (folder / "noise.txt").read_text().replace("e-12", "e-1x", 1)))),
+    "noise extra column": (["noise"], lambda folder: (write_noise(folder), (folder / "noise.txt").write_text(
+        (folder / "noise.txt").read_text().replace("inoise_spectrum", "inoise_spectrum onoise_spectrum")))),
+    "noise zero density": (["noise"], lambda folder: (write_noise(folder), (folder / "noise.txt").write_text(
+        (folder / "noise.txt").read_text().replace(" 5.00000000e-12", " 0.00000000e+00", 1)))),
+    "range_switch missing": (RANGE_SWITCH, lambda folder: None),
+    "range_switch word": (RANGE_SWITCH, lambda folder: write_range_switch(
+        folder, replace_line(3000, " 1.4995e-05 high"))),
+    "range_switch short row": (RANGE_SWITCH, lambda folder: write_range_switch(
+        folder, replace_line(3000, " 1.4995e-05"))),
+    "range_switch edge past the end": (
+        ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6", "--edges", "10e-6,60e-6"],
+        write_range_switch),
+    "range_switch edge before the start": (
+        ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6", "--edges=-1e-6,30e-6"],
+        write_range_switch),
+    "range_switch edges not a list": (
+        ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6", "--edges", "10e-6;30e-6"],
+        write_range_switch),
+    "range_switch no edges": (["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6"],
+                              write_range_switch),
 }
 
 
