@@ -1,7 +1,7 @@
 * channel: beat tone through the whole channel while the leakage (50 uA unless set) is nulled
 .include ../ip/tia.spice
 .include harness.inc
-xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 tia
+xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 {vdd}
 * beat tone, 2 MHz and 100 uA
 iin inn inp dc 0 ac 1 sin(0 100u 2meg 0)
@@ -21,8 +21,10 @@ let vint_end = v(xdut.xservo.vint)[length(time) - 1]
 echo servo_vint_end = $&vint_end
 linearize outp outn
 let vdiff = v(outp) - v(outn)
+* the range that the post judges the gain against, on every row
+let short_range = range_set + 0 * vdiff
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt vdiff
+wrdata channel.txt vdiff short_range
 .endc
 .end

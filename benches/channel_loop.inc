@@ -5,7 +5,7 @@
 .include harness.inc
 vsup vdd 0 {vdd}
 iin inn inp dc 0 ac 0
-xcore vdd 0 inp inn outp outn drive_p drive_n vcm ib_ota ib_cmfb gain_trim0 gain_trim1 gain_trim2 gain_trim3 tia_core
+xcore vdd 0 inp inn outp outn drive_p drive_n vcm ib_ota ib_cmfb gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia_core
 xservo vdd 0 outp outn inp inn ib_servo servo
 xbias vdd 0 ibias ib_ota ib_cmfb ib_servo bias
 

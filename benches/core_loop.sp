@@ -3,7 +3,7 @@
 .include ports.inc
 vsup vdd 0 {vdd}
 iin inn inp dc 0 ac 0
-xcore vdd 0 inp inn outp outn drive_p drive_n vcm ib_ota ib_cmfb gain_trim0 gain_trim1 gain_trim2 gain_trim3 tia_core
+xcore vdd 0 inp inn outp outn drive_p drive_n vcm ib_ota ib_cmfb gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia_core
 
 * bias currents in place of the bias tree's mirrors, 10 uA each
 iota 0 ib_ota dc 10u
@@ -24,6 +24,7 @@ echo offset_op_mv = $&offset_op
 let common_op = (v(outp) + v(outn)) / 2
 echo common_op_v = $&common_op
 set loop_phase = 180
+set loop_start = 100
 .include loop_runs.ctl
 .endc
 .end

@@ -1,4 +1,4 @@
-* bench ports of the core: vcm, trim bits, mixer model and ADC load
+* bench ports of the core: vcm, trim bits, range, mixer model and ADC load
 * vcm from the ADC and the trim bits as CMOS levels, each through its source
 * impedance. With power_up = 1 (the startup bench) they ramp with the supply
 * over 10 us.
@@ -14,6 +14,14 @@ rtrim0 trim0_source gain_trim0 1k
 rtrim1 trim1_source gain_trim1 1k
 rtrim2 trim2_source gain_trim2 1k
 rtrim3 trim3_source gain_trim3 1k
+
+* Range select, low (2.0 kOhm) unless the deck sets short_range = 1. The trim
+* search sets the long range with the dc value and then restores it, and the
+* range_switch bench replaces the pwl with its own edges.
+.param short_range=0
+.csparam range_set={short_range}
+vrange range_source 0 dc {vdd*short_range} pwl(0 {vdd*short_range*(1-power_up)} 10u {vdd*short_range})
+rrange range_source short_range 1k
 
 * mixer: 2 kOhm differential, 1 pF a side; its own noise is excluded
 rmixer inp inn 2k noisy=0

@@ -2,7 +2,7 @@
 .include ../ip/tia.spice
 .include harness.inc
 .param power_up=1
-xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 tia
+xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iin inn inp dc 0 ac 1
 ileak inn inp dc 0 pwl(0 0 10u 50u)

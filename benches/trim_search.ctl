@@ -2,10 +2,14 @@
 * |Z(1 MHz)|, which falls as the code rises (phases 8 4 2 1), then the nearer
 * of the two codes around 2.0 kOhm (phases 10 and 11), then that code is set
 * (phase 12). The deck needs vsup, the etrim sources of the harness, the node
-* tsense and an input current source iin with ac 1. The code is held when the
-* temperature goes back to the corner's, as a production trim is.
+* tsense, the range source vrange and an input current source iin with ac 1.
+* The search runs in the long range. The code is held when the temperature
+* and the range go back to the deck's, as a production trim is.
 op
 set corner_temp = $&v(tsense)
+let range_value = range_set * v(vdd)
+set range_level = $&range_value
+alter @vrange[dc] = 0
 option temp=27
 set trim_code = 0
 set trim_best = 0
@@ -50,3 +54,5 @@ end
 echo trim_code = $trim_best
 echo trim_z27_ohm = $&z_trial
 option temp=$corner_temp
+alter @vrange[dc] = $range_level
+echo range_v = $range_level

@@ -136,3 +136,21 @@ Two slips in the schematic blocks stand as faults of `signoff/tia.toml`, each a 
 | against the transistors, dB (noise_error_db) | 0.07 | 0.13 |
 
 The model still follows the transistors under the fault, because it takes the servo's transfer and noise from the patched block.
+
+## Main switch of network B
+
+The short range puts network B beside A, and B's main resistor reaches the virtual ground through a switch. The plan asked for at most 12 Ω there at ss, 1.62 V, -40 °C and at most 0.5 pF added to each virtual ground with B off. Both cannot hold at once. The virtual ground sits at vdd/2, so the switch has 0.81 V of gate drive at ss_cold, less its body effect. A scratch deck on the kit's binned models gave 120 Ω for a 100 µm lvt NMOS (l = 0.15) and 580 Ω for a 100 µm lvt PMOS (l = 0.35) there, against 29 and 141 Ω at tt. With signoff's ss_cold header, the drawn 500 µm of NMOS gives 25.1 Ω on and 0.259 pF off, and B's four trim switches add 0.035 pF (scratch decks, not kept). Scaled from that, 12 Ω would take about 1050 µm and 0.54 pF for the main switch alone.
+
+The 12 Ω served the range ratio, where R_on adds to B's main resistor only. Its share of the ratio is R_on · G_main² / (2 G_A), about 0.6 % at ss_cold for 25 Ω against the ratio's ±1.5 %. So the switch is 500 µm of lvt NMOS without a PMOS, which at ss_cold would add a fifth of the NMOS's conductance for as much capacitance, and it adds 0.29 pF to each virtual ground with B off. The binned models of the kit refuse an lvt device wider than 100 µm at l = 0.15, so the schematic writes it as five devices of 100 µm.
+
+## Range ratio at ff_hot, 125 °C
+
+With networks A and B in place and nothing else changed, range_ratio read 0.4997 to 0.5028 at tt and ss_cold and at ff_hot, -40 °C, but 0.5086 at ff_hot, 125 °C (signoff sim range_ratio on the schematic at the three corners and both temperature ends). B's main switch was not the cause: its share of B's voltage was 0.38 %. A's main segment carried 50.85 % of its long-range current in the short range, so in the long range 1.5 % more of the input current went elsewhere.
+
+The OTA's gain had collapsed at ff_hot, 125 °C. The loop gain from ota_loop's Tian data there was 24 at 100 kHz and 20∠-40° at 1 MHz in the long range, so 1/T has a real part of several percent. The mixer's 2 kΩ takes a share of the input current set by the voltage left at the virtual grounds, which is 3.4 % of the output in the long range and 1.8 % in the short one, and that difference moved the ratio. The first-stage loads had 0.41 V across them against a vdsat near 0.36 V (operating point at ff_hot, commit d3c46fa's OTA), which is the triode edge that also set HD3 to -53.5 dBc there.
+
+The second-stage PMOS went from l = 0.35 to l = 0.5 at the same width, which raises its Vsg and leaves the loads 0.61 V at ff_hot (0.70 V in the short range), while the input pair keeps 0.50 V at ss_cold (0.44 V in the short range). The longer device moved the output pole, so the nulling resistors went from l = 4.07 to 5.3 (about 750 Ω). Of the four trials (l = 0.5 with the resistor unchanged, at l = 5.3 and at l = 6.5, and w = 48 at l = 5.3), l = 5.3 kept the upper edge at 29.7 MHz at ss_cold, 125 °C on the schematic, while 6.5 gave more margin but 26.8 MHz. After the change, on the schematic: range_ratio 0.4993 to 0.5008 and an OTA margin of at least 63.9° in the long range and 65.0° in the short one (signoff sim of range_ratio and ota_loop on a scratch copy of the configuration that points at the trial netlist, not kept), and HD3 at 0.8 Vpp of -64.0 dBc at ff_hot and -67.3 dBc at ss_cold in the long range, -59.2 and -63.0 dBc in the short one (signoff sim hd3 on the schematic at the three corners, both ranges).
+
+## OTA loop below the servo's corner
+
+Once the phase-margin measurement refused a loop that is not negative feedback at its lowest frequency (finding V1), every ota_loop run failed: at 100 Hz the loop read 100 to 160 at -178 to -179° (signoff sim ota_loop on the schematic, every corner, both ranges). The CMFB loop read 0° there and the servo loop -77 to -83°. With the OTA's outputs broken, the servo still closes a loop of its own through the feedback resistors, and without the OTA's inversion in it that loop has the opposite sign. The loop as broken therefore holds a right-half-plane pole below the servo's corner, and its return ratio starts at -180° and comes round to about -15° by 100 kHz. Its crossover and margin near 40 MHz are those of the OTA. The OTA's loop is now swept from 100 kHz, above the servo's band, so the check on the sign reads the OTA's own loop. The CMFB, servo and core loops are still swept from 100 Hz.
