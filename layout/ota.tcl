@@ -10,7 +10,7 @@ proc ota_mos {name model x y w l nf mirror args} {
     global ota_dev
     draw_place $name $model $x $y 0 w $w l $l nf $nf {*}$args
     set ota_dev($name) [dict create x $x y $y w $w l $l nf $nf mirror $mirror \
-        pitch [expr {$l + 0.29}] pmos [string match *pfet* $model]]
+        pitch [expr {$l < 0.26 ? $l + 0.33 : $l + 0.29}] pmos [string match *pfet* $model]]
 }
 
 proc ota_get {name key} {
@@ -36,7 +36,7 @@ proc ota_pads {name side} {
     set x [ota_get $name x]
     set nf [ota_get $name nf]
     set p [ota_get $name pitch]
-    set half [expr {[ota_get $name l] / 2.0 - 0.02}]
+    set half [expr {max([ota_get $name l] / 2.0 - 0.02, 0.145)}]
     set reach [expr {($nf - 1) / 2.0 * $p + $half}]
     set offset [expr {[ota_get $name pmos] ? 0.205 : 0.16}]
     set hw [expr {[ota_get $name w] / 2.0}]
@@ -147,8 +147,8 @@ proc draw_ota {} {
     ota_mos xmt_2 sky130_fd_pr__nfet_01v8 14.34 $y3 10 1 15 1 guard 1 viagb 100
     ota_mos xmb sky130_fd_pr__nfet_01v8 -1.75 $y3 10 1 1 0 guard 1 viagb 100
     ota_mos xmbp sky130_fd_pr__nfet_01v8 1.75 $y3 10 1 1 1 guard 1 viagb 100
-    draw_place xrz1 sky130_fd_pr__res_high_po_2p85 -$xres $y3 0 w 2.85 l 4.07 viagb 100
-    draw_place xrz2 sky130_fd_pr__res_high_po_2p85 $xres $y3 0 w 2.85 l 4.07 viagb 100
+    draw_place xrz1 sky130_fd_pr__res_high_po_2p85 -$xres $y3 0 w 2.85 l 5.3 viagb 100
+    draw_place xrz2 sky130_fd_pr__res_high_po_2p85 $xres $y3 0 w 2.85 l 5.3 viagb 100
 
     # input quad D A B B A D and the common-mode sinks
     set lvt sky130_fd_pr__nfet_01v8_lvt
@@ -163,8 +163,8 @@ proc draw_ota {} {
 
     # loads, load bias and second stage
     set plvt sky130_fd_pr__pfet_01v8_lvt
-    ota_mos xm7 $plvt -32.705 $y5 10 0.35 6 0 guard 1 viagt 100
-    ota_mos xm8 $plvt 32.705 $y5 10 0.35 6 1 guard 1 viagt 100
+    ota_mos xm7 $plvt -32.705 $y5 10 0.5 6 0 guard 1 viagt 100
+    ota_mos xm8 $plvt 32.705 $y5 10 0.5 6 1 guard 1 viagt 100
     ota_mos xm3 $plvt -15.715 $yp 4 1 20 0 guard 1 viagt 100
     ota_mos xm4 $plvt 15.715 $yp 4 1 20 1 guard 1 viagt 100
     ota_mos xmpb $plvt 0 $yp 4 1 1 1 guard 1 viagt 100
@@ -213,7 +213,7 @@ proc draw_ota {} {
     draw_via via2 -$xvss [expr {$y3 - 5.0}]
     draw_via via2 $xvss [expr {$y3 - 5.0}]
     foreach x [list -$xres $xres] {
-        ota_ringvias [expr {$x - 1.6}] [expr {$x + 1.6}] [expr {$y3 - 4.68}]
+        ota_ringvias [expr {$x - 1.6}] [expr {$x + 1.6}] [expr {$y3 - 5.295}]
         ota_via12 $x [expr {$y3 + 3.0}]
         draw_via via1 $x [expr {$y3 - 3.0}]
     }
@@ -325,6 +325,62 @@ proc draw_ota {} {
     }
     draw_paint m2 -35.3 [expr {$yp + 0.8}] 35.3 $yvdd
 
+    # short-range sinks one row pitch above the output sinks, switches above them
+    set ysink [expr {2 * $y2 - $y1}]
+    set yswitch 54.0
+    set xswitch 10.0
+    set xshort 3.0
+    set nmos sky130_fd_pr__nfet_01v8
+    ota_mos xm11 $nmos -17.6 $ysink 10 1 25 0 guard 1 viagb 100
+    ota_mos xm12 $nmos 17.6 $ysink 10 1 25 1 guard 1 viagb 100
+    ota_mos xm13 $nmos -$xswitch $yswitch 5 0.15 8 0 guard 1 viagb 100
+    ota_mos xm14 $nmos $xswitch $yswitch 5 0.15 8 1 guard 1 viagb 100
+
+    # sinks: ib gates, drains onto the output trunks, sources, ring
+    lassign [ota_pads xm11 top] a b
+    ota_gatebar xm11 top $a [expr {-$a}]
+    draw_paint m1 -0.18 [expr {$ysink + 5.16}] 0.18 [expr {$ysink + 5.75}]
+    ota_via12 $xib [expr {$ysink + 5.6}]
+    ota_sdbar xm11 D [expr {$ysink + 3.5}] [expr {-$xout - 0.25}] {}
+    ota_sdbar xm12 D [expr {$ysink + 3.5}] {} [expr {$xout + 0.25}]
+    draw_via via2 -$xout [expr {$ysink + 3.5}]
+    draw_via via2 $xout [expr {$ysink + 3.5}]
+    ota_sdbar xm11 S [expr {$ysink - 3.6}]
+    ota_sdbar xm12 S [expr {$ysink - 3.6}]
+    lassign [ota_ringstrip xm11] hx yring
+    draw_paint_mirrored m2 -34.3 [expr {$yring - 0.2}] -0.9 [expr {$yring + 0.2}]
+    foreach name {xm11 xm12 xm13 xm14} {ota_tiering $name}
+    draw_via via2 -$xvss $yring
+    draw_via via2 $xvss $yring
+
+    # At l = 0.15 the kit staggers the gate contacts between the top and the
+    # bottom of the switch, so both gate bars are drawn and joined beside it.
+    lassign [ota_pads xm13 top] a b yt1 yt2
+    ota_gatebar xm13 top $a [expr {-$a}]
+    lassign [ota_pads xm13 bottom] a b yb1 yb2
+    set xjoin [expr {[lindex [ota_stripes xm13 S] end] + 0.43}]
+    ota_gatebar xm13 bottom {} [expr {$xjoin + 0.1}]
+    ota_gatebar xm14 bottom [expr {-$xjoin - 0.1}] {}
+    draw_paint_mirrored m1 [expr {$xjoin - 0.1}] $yb1 [expr {$xjoin + 0.1}] $yt2
+    set yshort [expr {($yt1 + $yt2) / 2.0}]
+    ota_via12 $xshort $yshort
+    draw_riser $xshort 0.4 [expr {$yshort + 0.25}]
+
+    # switches: drains up from the sink sources on m3, sources and ring to vss
+    foreach x [list -$xswitch $xswitch] {
+        draw_via via2 $x [expr {$ysink - 3.6}]
+        draw_via via2 $x [expr {$yswitch + 1.2}]
+        draw_riser $x [expr {$ysink - 3.85}] [expr {$yswitch + 1.45}]
+    }
+    ota_sdbar xm13 D [expr {$yswitch + 1.2}]
+    ota_sdbar xm14 D [expr {$yswitch + 1.2}]
+    ota_sdvias xm13 S [expr {$yswitch - 1.2}]
+    ota_sdvias xm14 S [expr {$yswitch - 1.2}]
+    lassign [ota_ringstrip xm13] hx yring
+    draw_paint_mirrored m2 [expr {-$xvss - 0.25}] [expr {$yring - 0.2}] [expr {-$xswitch + $hx}] [expr {$yswitch - 0.95}]
+    draw_via via2 -$xvss [expr {$yswitch - 2.2}]
+    draw_via via2 $xvss [expr {$yswitch - 2.2}]
+
     # p and n side links
     foreach sign {-1 1} {
         set xo [expr {$sign * $xout}]
@@ -373,7 +429,8 @@ proc draw_ota {} {
         outp metal3 [expr {-$xout - 0.6}] [expr {$height - 1.8}] [expr {-$xout + 0.6}] [expr {$height - 0.6}] \
         outn metal3 [expr {$xout - 0.6}] [expr {$height - 1.8}] [expr {$xout + 0.6}] [expr {$height - 0.6}] \
         cmc metal3 [expr {$xcmc - 0.6}] 0.4 [expr {$xcmc + 0.6}] 1.6 \
-        ib metal3 [expr {$xib - 0.6}] 0.4 [expr {$xib + 0.6}] 1.6]
+        ib metal3 [expr {$xib - 0.6}] 0.4 [expr {$xib + 0.6}] 1.6 \
+        short_range metal3 [expr {$xshort - 0.6}] 0.4 [expr {$xshort + 0.6}] 1.6]
     foreach {name layer x1 y1 x2 y2} $pads {
         draw_paint m3 $x1 $y1 $x2 $y2
     }

@@ -1,26 +1,50 @@
-# rfb: both feedback networks of tia_core, their trim switches and the trim inverters
+# rfb: networks A and B of both sides, their switches and the trim and range gates
 
 # Side n is drawn in absolute coordinates and side p is the same code with
-# every x negated (rfb_mirror -1), so the two networks are exact mirror images.
+# every x negated (rfb_mirror -1), so the two sides are exact mirror images.
 set rfb_mirror 1
 
 # Row and track heights (um)
 set rfb_y [dict create \
-    vss_rail {0 1.6} vdd_rail {57.8 59.4} pad 0.8 top_pad 58.6 \
-    c1 3.6 c2 2.9 main 9.4 \
-    bm_n 15.0 bm_p 15.7 bo_n 16.4 bo_p 17.1 bt_n 17.8 bt_p 18.5 in_stack 15.0 \
-    trim 26.6 \
-    a1 34.8 a2 35.5 a3 36.2 a4 36.9 a5 37.6 a6 38.3 a7 39.0 \
-    vss 39.8 t0 40.7 t1 41.4 t2 42.1 t3 42.8 bn 43.5 \
-    nmos 45.7 in 48.0 pmos 51.2 bp 54.3 \
-    tb0 55.0 tb1 55.7 tb2 56.4 tb3 57.1]
+    vss_rail {0 1.6} vdd_rail {98.0 99.6} pad 0.8 top_pad 98.8 \
+    c1_n 2.2 c1_p 2.9 c2_n 3.6 c2_p 4.3 main 10.1 \
+    ma_n 15.7 ma_p 16.4 mb_n 17.1 mb_p 17.8 in_stack 15.7 \
+    1bo_n 18.5 1bo_p 19.2 1bt_n 19.9 1bt_p 20.6 \
+    trim1 28.7 \
+    1a1 36.9 1a2 37.6 1a3 38.3 1a4 39.0 1a5 39.7 1a6 40.4 1a7 41.1 \
+    2bo_n 41.8 2bo_p 42.5 2bt_n 43.2 2bt_p 43.9 \
+    trim2 52.0 \
+    2a1 60.2 2a2 60.9 2a3 61.6 2a4 62.3 2a5 63.0 2a6 63.7 2a7 64.4 \
+    ron2 65.1 main_n 65.8 main_switch 69.4 in2 73.0 \
+    vss 73.9 ron 74.6 t0 75.3 t1 76.0 t2 76.7 t3 77.4 \
+    o0 78.1 o1 78.8 o2 79.5 o3 80.2 bn 80.9 \
+    nmos 83.1 in 85.4 gap 85.6 pmos 88.6 bp 91.7 \
+    tb0 92.4 tb1 93.1 tb2 93.8 tb3 94.5 f0 95.2 f1 95.9 f2 96.6 f3 97.3]
 
-# Half width of the block and x of the outer vss straps
-set rfb_half 33.7
-set rfb_vss_x 31.375
+# Half width of the block, x of the outer vss straps and of the main row's
+# ring contacts
+set rfb_half 59.3
+set rfb_vss_x 58.6
+set rfb_ring_x 56.215
 
-# Switch columns of side n, from the axis outwards (K = 3, 2, 1, 0)
-set rfb_column [dict create 0 -19.89 1 -17.12 2 -13.39 3 -7.74]
+# Switch columns of side n (K = 0 to 3). A sits next to the gates, B beyond
+# the in strap.
+set rfb_column [dict create \
+    A [dict create 0 -36.54 1 -33.77 2 -30.04 3 -24.39] \
+    B [dict create 0 -56.45 1 -53.68 2 -49.95 3 -44.3]]
+
+# Main row positions of side n's segments, in chain order from in (A) or
+# main_n (B) to out; 0 and 17 are the dummies. Each network's segments have
+# their centroid on the row's centre, x = 0.
+set rfb_main [dict create A {2 7 9 16} B {5 4 11 14}]
+
+# Centre of side n's main switch
+set rfb_main_switch_x -31.165
+
+# Owner of each branch in the two trim rows. Every row holds 30 units of all
+# four networks, so each branch keeps its centroid on the unit next to the
+# centre. One row of 60 cannot do that for four single-unit branches.
+set rfb_trim_owner [dict create 1 {0 A 1 B 2 B 3 A} 2 {0 B 1 A 2 A 3 B}]
 
 proc rfb_get {key} {
     global rfb_y
@@ -97,40 +121,40 @@ proc rfb_track {y xs} {
 }
 
 proc rfb_main_x {i} {
-    return [expr {-27.945 + 6.21 * $i}]
+    return [expr {-52.785 + 6.21 * $i}]
 }
 
 proc rfb_trim_x {k} {
     return [expr {-18.135 + 1.17 * $k}]
 }
 
-proc rfb_inverter_x {K} {
-    return [expr {-3.15 + 2.1 * $K}]
-}
-
 proc rfb_trim_pad_x {K} {
     return [expr {-2.4 + 1.6 * $K}]
 }
 
-# One transmission gate: nfet and pfet of branch K of one side.
-# Even stripes go to in (up or down to the in track), odd stripes to bK.
-proc rfb_switch {side K} {
+proc rfb_column_x {network K} {
     global rfb_column
-    set c [dict get $rfb_column $K]
+    return [dict get $rfb_column $network $K]
+}
+
+# One transmission gate of branch K at column c, its nfet gate on the track
+# gate_n and its pfet gate on gate_p.
+# Even stripes go to in (up or down to the in track), odd stripes to bK.
+proc rfb_switch {name c K gate_n gate_p} {
     set nf [expr {1 << $K}]
     set yn [rfb_get nmos]
     set yp [rfb_get pmos]
     set yin [rfb_get in]
     set ybn [rfb_get bn]
     set ybp [rfb_get bp]
-    set yt [rfb_get t$K]
-    set ytb [rfb_get tb$K]
+    set yt [rfb_get $gate_n]
+    set ytb [rfb_get $gate_p]
     set yvss [rfb_get vss]
     set yvdd [expr {[lindex [rfb_get vdd_rail] 0] + 0.3}]
 
-    rfb_place xmn${K}_$side sky130_fd_pr__nfet_01v8_lvt $c $yn \
+    rfb_place xmn_$name sky130_fd_pr__nfet_01v8_lvt $c $yn \
         w 1.5 l 0.15 nf $nf viagl 100
-    rfb_place xmp${K}_$side sky130_fd_pr__pfet_01v8_lvt $c $yp \
+    rfb_place xmp_$name sky130_fd_pr__pfet_01v8_lvt $c $yp \
         w 3 l 0.35 nf $nf viagl 100
 
     # nfet source and drain
@@ -152,7 +176,7 @@ proc rfb_switch {side K} {
     rfb_track $ybn $drains
 
     # nfet gate: the l = 0.15 fingers alternate their contacts top and
-    # bottom, so both bars are tied by a strap that runs on down to tK.
+    # bottom, so both bars are tied by a strap that runs on down to the track.
     if {$nf == 1} {
         rfb_vwire m1 $c $yt [expr {$yn - 0.95}] 0.29
         rfb_via1 $c $yt
@@ -202,67 +226,99 @@ proc rfb_switch {side K} {
     rfb_vwire m1 [expr {$c - $ring}] [expr {$yp + 2.2}] [expr {$yvdd + 0.2}] 0.23
     rfb_via1 [expr {$c - $ring}] $yvdd
 
-    # bK from both devices down to channel A
+    # bK from both devices down to the trim rows
     rfb_via2 $c $ybp
     rfb_via2 $c $ybn
     return $sources
 }
 
-# One side of the network: four switches, main resistor chain, trim chains.
-# tracks maps each channel net to its track, since the middle links of the
-# two sides overlap and cannot share one.
-proc rfb_side {side tracks} {
-    global rfb_column
-    set yin [rfb_get in]
-    set ym [rfb_get main]
-    set yt [rfb_get trim]
+# Main switch of network B: one nfet of 100 fingers of 5 um, sources up to
+# the in2 track, drains down to main_n, gate bars tied at the inner end and
+# taken down to the range_on track.
+proc rfb_main_switch {side} {
+    global rfb_main_switch_x
+    set nf 100
+    set c $rfb_main_switch_x
+    set ys [rfb_get main_switch]
+    set yin [rfb_get in2]
+    set ymain [rfb_get main_n]
 
-    # switches and the in track
+    rfb_place xmain_$side sky130_fd_pr__nfet_01v8_lvt $c $ys \
+        w 5 l 0.15 nf $nf viagl 100
+
     set sources {}
-    foreach K {0 1 2 3} {
-        lappend sources {*}[rfb_switch $side $K]
+    set drains [list [rfb_main_x [lindex [rfb_network_main B] 0]]]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$c + ($i - $nf / 2.0) * 0.48}]
+        if {$i % 2 == 0} {
+            rfb_via1 $x [expr {$ys + 2.0}] v v
+            rfb_vwire m2 $x [expr {$ys + 1.82}] $yin 0.26
+            lappend sources $x
+        } else {
+            rfb_via1 $x [expr {$ys - 2.0}] v v
+            rfb_vwire m2 $x $ymain [expr {$ys - 1.82}] 0.26
+            lappend drains $x
+        }
     }
-    set x_in [rfb_main_x 1]
-    lappend sources $x_in
-    rfb_hwire m2 [expr {$x_in - 0.19}] [expr {[tcl::mathfunc::max {*}$sources] + 0.13}] $yin 0.5
+    rfb_track $ymain $drains
 
-    # main resistor: in at segment 1, out at segment 7 (side n numbering)
+    set xs [expr {$c + $nf * 0.24 + 0.36}]
+    set first [expr {$c - ($nf - 1) * 0.24}]
+    rfb_paint m1 [expr {$first + 0.48 - 0.145}] [expr {$ys + 2.66}] [expr {$xs + 0.07}] [expr {$ys + 2.89}]
+    rfb_paint m1 [expr {$first - 0.145}] [expr {$ys - 2.89}] [expr {$xs + 0.07}] [expr {$ys - 2.66}]
+    rfb_vwire m1 $xs [rfb_get ron2] [expr {$ys + 2.89}] 0.14
+    rfb_via1 $xs [rfb_get ron2]
+
+    # ring up to the vss track
+    set xr [expr {$c - $nf * 0.24 - 0.57}]
+    rfb_vwire m1 $xr [expr {$ys + 3.0}] [rfb_get vss] 0.23
+    rfb_via1 $xr [rfb_get vss]
+    return $sources
+}
+
+proc rfb_network_main {network} {
+    global rfb_main
+    return [dict get $rfb_main $network]
+}
+
+# Main row of one side: each network's four segments in series, bottom,
+# top and bottom links, the first segment's top head left for in or
+# main_n and the last one's for out.
+proc rfb_main_chain {tracks} {
+    set ym [rfb_get main]
     set top_head [expr {$ym + 4.0}]
     set bottom_head [expr {$ym - 4.0}]
-    set y_stack [rfb_get in_stack]
-    rfb_vwire m1 $x_in $top_head $y_stack 0.6
-    rfb_stack $x_in $y_stack
-    set y_top_pad [rfb_get top_pad]
-    rfb_vwire m3 $x_in $y_stack [expr {$y_top_pad + 0.6}] 0.4
-    rfb_via2 $x_in $yin
-    rfb_rect_at m3 $x_in $y_top_pad 1.2 1.2
-
-    foreach {a b track} [list 1 3 c1 5 7 c2] {
-        set y [rfb_get $track]
-        foreach i [list $a $b] {
-            rfb_vwire m1 [rfb_main_x $i] $y $bottom_head 0.6
-            rfb_via1 [rfb_main_x $i] $y
+    foreach network {A B} {
+        lassign [rfb_network_main $network] s1 s2 s3 s4
+        foreach {a b end} [list $s1 $s2 bottom $s2 $s3 top $s3 $s4 bottom] {
+            set y [rfb_get [dict get $tracks $network$end]]
+            foreach i [list $a $b] {
+                set x [rfb_main_x $i]
+                if {$end eq "top"} {
+                    rfb_vwire m1 $x $top_head $y 0.6
+                } else {
+                    rfb_vwire m1 $x $y $bottom_head 0.6
+                }
+                rfb_via1 $x $y
+            }
+            rfb_track $y [list [rfb_main_x $a] [rfb_main_x $b]]
         }
-        rfb_track $y [list [rfb_main_x $a] [rfb_main_x $b]]
-    }
-    set y [rfb_get [dict get $tracks bm]]
-    foreach i {3 5} {
-        rfb_vwire m1 [rfb_main_x $i] $top_head $y 0.6
-        rfb_via1 [rfb_main_x $i] $y
-    }
-    rfb_track $y [list [rfb_main_x 3] [rfb_main_x 5]]
 
-    # out: segment 7, trim branch starts and the bottom pad on one m3 strap
-    set x_out [rfb_main_x 7]
-    set y_bo [rfb_get [dict get $tracks bo]]
-    set y_pad [rfb_get pad]
-    rfb_vwire m1 $x_out $top_head $y_bo 0.6
-    rfb_stack $x_out $y_bo
-    rfb_vwire m3 $x_out [expr {$y_pad - 0.6}] [expr {[rfb_get a5] + 0.19}] 0.4
-    rfb_rect_at m3 $x_out $y_pad 1.2 1.2
-    rfb_via2 $x_out [rfb_get a5]
+        # out on the bo track of row 1
+        set x [rfb_main_x $s4]
+        set y [rfb_get [dict get $tracks 1bo]]
+        rfb_vwire m1 $x $top_head $y 0.6
+        rfb_via1 $x $y
+    }
+}
 
-    # trim units, top ends into channel A. Side n owns the odd units, and
+# One trim row of one side. tracks maps each net to its track; the branch
+# ends bK run to the switch column of the network that owns the branch.
+proc rfb_trim_row {row tracks x_out} {
+    global rfb_trim_owner
+    set yt [rfb_get trim$row]
+
+    # top ends into the row's channel A. Side n owns the odd units, and
     # each branch is spread so that its centroid is unit 15 (side p: unit 16),
     # which keeps the branch ratios free of a linear gradient along the row.
     set top_ends [dict create \
@@ -271,25 +327,27 @@ proc rfb_side {side tracks} {
     set members [dict create]
     dict for {k net} $top_ends {
         set x [rfb_trim_x $k]
-        set y [rfb_get [dict get $tracks $net]]
+        set y [rfb_get $row[dict get $tracks $net]]
         rfb_vwire m1 $x [expr {$yt + 6.7}] $y 0.3
         rfb_via1 $x $y
         dict lappend members $net $x
     }
+    set y [rfb_get $row[dict get $tracks out]]
+    rfb_via2 $x_out $y
     dict lappend members out $x_out
     foreach K {0 1 2 3} {
-        set c [dict get $rfb_column $K]
+        set c [rfb_column_x [dict get $rfb_trim_owner $row $K] $K]
         dict lappend members b$K $c
-        set y [rfb_get [dict get $tracks b$K]]
+        set y [rfb_get $row[dict get $tracks b$K]]
         rfb_via2 $c $y
         rfb_vwire m3 $c [expr {$y - 0.19}] [expr {[rfb_get bp] + 0.19}] 0.4
     }
     dict for {net xs} $members {
-        rfb_track [rfb_get [dict get $tracks $net]] $xs
+        rfb_track [rfb_get $row[dict get $tracks $net]] $xs
     }
 
-    # trim units, bottom ends into channel B
-    set y_bt [rfb_get [dict get $tracks bt]]
+    # bottom ends into the row's channel B
+    set y_bt [rfb_get $row[dict get $tracks bt]]
     foreach {a b} {29 27 25 23 7 5 3 1 21 19 11 9 17 13} {
         foreach k [list $a $b] {
             rfb_vwire m1 [rfb_trim_x $k] $y_bt [expr {$yt - 6.7}] 0.3
@@ -297,93 +355,255 @@ proc rfb_side {side tracks} {
         }
         rfb_track $y_bt [list [rfb_trim_x $a] [rfb_trim_x $b]]
     }
+    set y_bo [rfb_get $row[dict get $tracks bo]]
     set x15 [rfb_trim_x 15]
     rfb_vwire m1 $x15 $y_bo [expr {$yt - 6.7}] 0.3
     rfb_via1 $x15 $y_bo
     rfb_track $y_bo [list $x15 $x_out]
+    if {$row == 2} {
+        rfb_via2 $x_out $y_bo
+    }
 }
 
-# Trim inverter K, drawn as if left of the axis at xc
-proc rfb_inverter {K xc} {
+# One side: switches of A and B, the main switch, the main chain and both
+# trim rows
+proc rfb_side {side tracks} {
+    set yin [rfb_get in]
+    set ym [rfb_get main]
+
+    # transmission gates and the in track
+    set sources {}
+    foreach K {0 1 2 3} {
+        lappend sources {*}[rfb_switch a${K}_$side [rfb_column_x A $K] $K t$K tb$K]
+        lappend sources {*}[rfb_switch b${K}_$side [rfb_column_x B $K] $K o$K f$K]
+    }
+    set x_in [rfb_main_x [lindex [rfb_network_main A] 0]]
+    lappend sources $x_in
+    rfb_hwire m2 [expr {[tcl::mathfunc::min {*}$sources] - 0.13}] \
+        [expr {[tcl::mathfunc::max {*}$sources] + 0.13}] $yin 0.5
+
+    # main switch and its in2 track
+    set sources [rfb_main_switch $side]
+    lappend sources $x_in
+    rfb_track [rfb_get in2] $sources
+
+    # in: first segment of A up to the top pad, tapping both in tracks
+    set y_stack [rfb_get in_stack]
+    set y_top_pad [rfb_get top_pad]
+    rfb_vwire m1 $x_in [expr {$ym + 4.0}] $y_stack 0.6
+    rfb_stack $x_in $y_stack
+    rfb_vwire m3 $x_in $y_stack [expr {$y_top_pad + 0.6}] 0.4
+    rfb_via2 $x_in [rfb_get in2]
+    rfb_via2 $x_in $yin
+    rfb_rect_at m3 $x_in $y_top_pad 1.2 1.2
+
+    # main_n: first segment of B up to the main switch drains
+    set x_main [rfb_main_x [lindex [rfb_network_main B] 0]]
+    rfb_vwire m1 $x_main [expr {$ym + 4.0}] $y_stack 0.6
+    rfb_stack $x_main $y_stack
+    rfb_vwire m3 $x_main $y_stack [expr {[rfb_get main_n] + 0.19}] 0.4
+    rfb_via2 $x_main [rfb_get main_n]
+
+    rfb_main_chain $tracks
+
+    # out: the bottom pad and both rows on one m3 strap
+    set x_out [rfb_main_x [lindex [rfb_network_main A] 3]]
+    set y_pad [rfb_get pad]
+    rfb_stack $x_out [rfb_get [dict get $tracks 1bo]]
+    rfb_vwire m3 $x_out [expr {$y_pad - 0.6}] [expr {[rfb_get 2[dict get $tracks out]] + 0.19}] 0.4
+    rfb_rect_at m3 $x_out $y_pad 1.2 1.2
+
+    foreach row {1 2} {
+        rfb_trim_row $row $tracks $x_out
+    }
+}
+
+# Static gate column: an nfet under a pfet, nf = 1, their gates joined
+# through the gap. input names the track that drives the gate from below,
+# or is empty when the gate is driven in the gap. tie_n ties the nfet's
+# left stripe to its ring (vss).
+proc rfb_gate {name xc nw pw input tie_n} {
     set yn [rfb_get nmos]
     set yp [rfb_get pmos]
-    set yt [rfb_get t$K]
-    set ytb [rfb_get tb$K]
     set yvss [rfb_get vss]
     set yvdd [expr {[lindex [rfb_get vdd_rail] 0] + 0.3}]
+    set hn [expr {$nw / 2.0}]
+    set hp [expr {$pw / 2.0}]
 
-    rfb_place xinv${K}_mn sky130_fd_pr__nfet_01v8 $xc $yn w 0.42 l 0.15 nf 1 viagl 100
-    rfb_place xinv${K}_mp sky130_fd_pr__pfet_01v8 $xc $yp w 0.84 l 0.15 nf 1 viagl 100
+    rfb_place ${name}_mn sky130_fd_pr__nfet_01v8 $xc $yn w $nw l 0.15 nf 1 viagl 100
+    rfb_place ${name}_mp sky130_fd_pr__pfet_01v8 $xc $yp w $pw l 0.15 nf 1 viagl 100
 
-    # input: both gates, then down to tK
-    rfb_paint m1 [expr {$xc - 0.145}] [expr {$yn + 0.4}] [expr {$xc + 0.145}] [expr {$yp - 0.65}]
-    rfb_vwire m1 $xc $yt [expr {$yn - 0.45}] 0.29
-    rfb_via1 $xc $yt
-    # unused pfet top pad, grown to the m1 minimum area
-    rfb_paint m1 [expr {$xc - 0.145}] [expr {$yp + 0.625}] [expr {$xc + 0.145}] [expr {$yp + 0.95}]
-
-    # output: both drains, then up on m3 across the other tb tracks
-    set xd [expr {$xc + 0.22}]
-    rfb_via1 $xd $yn v v
-    rfb_via1 $xd $yp v v
-    rfb_vwire m2 $xd [expr {$yn - 0.18}] [expr {$yp + 0.9}] 0.26
-    rfb_via2 $xd [expr {$yp + 0.9}]
-    rfb_vwire m3 $xd [expr {$yp + 0.9}] $ytb 0.4
-    rfb_via2 $xd $ytb
+    # gate, the unused pads grown to the m1 minimum area
+    rfb_paint m1 [expr {$xc - 0.145}] [expr {$yn + $hn + 0.19}] [expr {$xc + 0.145}] [expr {$yp - $hp - 0.23}]
+    if {$input ne ""} {
+        set y [rfb_get $input]
+        rfb_vwire m1 $xc $y [expr {$yn - $hn - 0.24}] 0.29
+        rfb_via1 $xc $y
+    } else {
+        rfb_paint m1 [expr {$xc - 0.145}] [expr {$yn - $hn - 0.49}] [expr {$xc + 0.145}] [expr {$yn - $hn - 0.16}]
+    }
+    rfb_paint m1 [expr {$xc - 0.145}] [expr {$yp + $hp + 0.205}] [expr {$xc + 0.145}] [expr {$yp + $hp + 0.53}]
 
     # sources to their own rings, rings to the rails
     set xr [expr {$xc - 0.79}]
-    rfb_paint m1 $xr [expr {$yn - 0.21}] [expr {$xc - 0.22}] [expr {$yn + 0.21}]
-    rfb_paint m1 $xr [expr {$yp - 0.42}] [expr {$xc - 0.22}] [expr {$yp + 0.42}]
-    rfb_vwire m1 $xr $yvss [expr {$yn - 0.9}] 0.23
+    if {$tie_n} {
+        rfb_paint m1 $xr [expr {$yn - $hn}] [expr {$xc - 0.22}] [expr {$yn + $hn}]
+    }
+    rfb_paint m1 $xr [expr {$yp - $hp}] [expr {$xc - 0.22}] [expr {$yp + $hp}]
+    rfb_vwire m1 $xr $yvss [expr {$yn - $hn - 0.69}] 0.23
     rfb_via1 $xr $yvss
-    rfb_vwire m1 $xr [expr {$yp + 1.1}] [expr {$yvdd + 0.2}] 0.23
+    rfb_vwire m1 $xr [expr {$yp + $hp + 0.68}] [expr {$yvdd + 0.2}] 0.23
     rfb_via1 $xr $yvdd
 }
 
+# both drains of a gate column on one m2 strap
+proc rfb_gate_drains {xc} {
+    set yn [rfb_get nmos]
+    set yp [rfb_get pmos]
+    set xd [expr {$xc + 0.22}]
+    rfb_via1 $xd $yn v v
+    rfb_via1 $xd $yp v v
+    rfb_vwire m2 $xd [expr {$yn - 0.18}] [expr {$yp + 0.18}] 0.26
+}
+
+# gate output from the drain strap up or down to a track on m3
+proc rfb_gate_up {xc track} {
+    set yp [rfb_get pmos]
+    set xd [expr {$xc + 0.22}]
+    set y [rfb_get $track]
+    rfb_vwire m2 $xd $yp [expr {$yp + 0.9}] 0.26
+    rfb_via2 $xd [expr {$yp + 0.9}]
+    rfb_vwire m3 $xd [expr {$yp + 0.9}] $y 0.4
+    rfb_via2 $xd $y
+}
+
+proc rfb_gate_down {xc track} {
+    set yn [rfb_get nmos]
+    set xd [expr {$xc + 0.22}]
+    set y [rfb_get $track]
+    rfb_vwire m2 $xd [expr {$yn - 0.9}] $yn 0.26
+    rfb_via2 $xd [expr {$yn - 0.9}]
+    rfb_vwire m3 $xd $y [expr {$yn - 0.9}] 0.4
+    rfb_via2 $xd $y
+}
+
+# gate output across the gap to the gate of the column at x_to
+proc rfb_gate_link {x_from x_to} {
+    set y [rfb_get gap]
+    set xv [expr {$x_to - 0.5}]
+    rfb_hwire m2 [expr {$x_from + 0.22}] $xv $y 0.26
+    rfb_via1 $xv $y h h
+    rfb_hwire m1 $xv $x_to $y 0.26
+}
+
+# NAND K of network B (columns xb and xb + 2.1, range_on and gain_trimK)
+# and the inverter after it (xb + 4.2)
+proc rfb_nand {K xb} {
+    set yn [rfb_get nmos]
+    set yp [rfb_get pmos]
+    set xa [expr {$xb + 2.1}]
+    set xi [expr {$xb + 4.2}]
+
+    # range_on nfet at vss, gain_trim nfet at the output
+    rfb_gate xnand${K}_b $xb 0.84 0.84 ron 1
+    rfb_gate xnand${K}_a $xa 0.84 0.84 t$K 0
+    rfb_gate_drains $xa
+    rfb_via1 [expr {$xb + 0.22}] $yn v v
+    rfb_via1 [expr {$xa - 0.22}] $yn v v
+    rfb_hwire m2 [expr {$xb + 0.09}] [expr {$xa - 0.09}] $yn 0.26
+    rfb_via1 [expr {$xb + 0.22}] $yp v v
+    rfb_hwire m2 [expr {$xb + 0.09}] [expr {$xa + 0.35}] $yp 0.26
+    rfb_gate_up $xa f$K
+
+    rfb_gate xbinv$K $xi 0.42 0.84 "" 1
+    rfb_gate_drains $xi
+    rfb_gate_link $xa $xi
+    rfb_gate_down $xi o$K
+}
+
 proc draw_rfb {} {
-    global rfb_mirror rfb_half rfb_vss_x rfb_column
+    global rfb_mirror rfb_half rfb_vss_x rfb_ring_x rfb_main_switch_x
     load rfb
     units microns
     set rfb_mirror 1
     set ym [rfb_get main]
-    set yt [rfb_get trim]
 
-    # resistor rows: n p n p ... with a dummy at each end
+    # resistor rows, each with a dummy at both ends
     rfb_place xr_main sky130_fd_pr__res_high_po_5p73 0 $ym \
-        w 5.73 l 4.26 nx 10 viagl 100 viagr 100
-    rfb_place xr_trim sky130_fd_pr__res_high_po_0p69 0 $yt \
-        w 0.69 l 9.62 nx 32 viagl 100 viagr 100
+        w 5.73 l 4.26 nx 18 viagl 100 viagr 100
+    foreach row {1 2} {
+        rfb_place xr_trim$row sky130_fd_pr__res_high_po_0p69 0 [rfb_get trim$row] \
+            w 0.69 l 9.62 nx 32 viagl 100 viagr 100
+    }
 
     # both sides
-    set tracks_n [dict create bm bm_n bo bo_n bt bt_n \
-        out a5 l1 a1 l2 a1 l3 a2 l4 a3 b0 a4 b1 a3 b2 a7 b3 a6]
-    set tracks_p [dict create bm bm_p bo bo_p bt bt_p \
-        out a5 l1 a1 l2 a2 l3 a2 l4 a4 b0 a4 b1 a3 b2 a7 b3 a6]
+    set tracks_n [dict create \
+        Abottom c1_n Btop mb_n Bbottom c2_n Atop ma_n 1bo 1bo_n \
+        bo bo_n bt bt_n \
+        out a5 l1 a6 l2 a1 l3 a6 l4 a2 b0 a1 b1 a2 b2 a3 b3 a4]
+    set tracks_p [dict create \
+        Abottom c1_p Btop mb_p Bbottom c2_p Atop ma_p 1bo 1bo_p \
+        bo bo_p bt bt_p \
+        out a5 l1 a7 l2 a6 l3 a7 l4 a7 b0 a1 b1 a2 b2 a3 b3 a4]
     rfb_side n $tracks_n
     set rfb_mirror -1
     rfb_side p $tracks_p
-
-    # inverters on the axis, the right pair mirrored
-    foreach K {0 1 2 3} {
-        set x [rfb_inverter_x $K]
-        if {$x < 0} {
-            set rfb_mirror 1
-            rfb_inverter $K $x
-        } else {
-            set rfb_mirror -1
-            rfb_inverter $K [expr {-$x}]
-        }
-    }
     set rfb_mirror 1
 
-    # tK and tbK tracks across both sides
+    # gates on the axis
     foreach K {0 1 2 3} {
-        set c [dict get $rfb_column $K]
+        set x [expr {-5.4 + 2.1 * $K}]
+        rfb_gate xinv$K $x 0.42 0.84 t$K 1
+        rfb_gate_drains $x
+        rfb_gate_up $x tb$K
+    }
+    set nand_x {-18.0 -11.7 9.3 15.6}
+    foreach K {0 1 2 3} x $nand_x {
+        rfb_nand $K $x
+    }
+
+    # range buffer: short_range from the top pad onto the inverter's pfet
+    # gate, then the driver in two columns onto range_on
+    set x 3.0
+    set yp [rfb_get pmos]
+    set yn [rfb_get nmos]
+    rfb_gate xrange_b $x 0.42 0.84 "" 1
+    rfb_gate_drains $x
+    rfb_paint m1 [expr {$x - 0.145}] [expr {$yp + 0.625}] [expr {$x + 0.145}] [expr {$yp + 1.28}]
+    rfb_stack $x [expr {$yp + 1.1}]
+    set y_top_pad [rfb_get top_pad]
+    rfb_vwire m3 $x [expr {$yp + 1.1}] [expr {$y_top_pad + 0.6}] 0.4
+    rfb_rect_at m3 $x $y_top_pad 1.2 1.2
+
+    set x_on 5.1
+    foreach finger {1 2} {
+        set xc [expr {$x_on + 2.1 * ($finger - 1)}]
+        rfb_gate xrange_on$finger $xc 1 2 "" 1
+        rfb_gate_drains $xc
+        rfb_vwire m2 [expr {$xc + 0.22}] [expr {$yn - 0.9}] $yn 0.26
+    }
+    rfb_gate_link $x $x_on
+    rfb_hwire m1 $x_on [expr {$x_on + 2.1}] [rfb_get gap] 0.26
+    set xd [expr {$x_on + 0.22}]
+    rfb_hwire m2 $xd [expr {$xd + 2.1}] [expr {$yn - 0.9}] 0.26
+    rfb_gate_down $x_on ron
+
+    # range_on on to both main switches
+    rfb_vwire m3 $xd [expr {[rfb_get ron2] - 0.19}] [rfb_get ron] 0.4
+    rfb_via2 $xd [rfb_get ron2]
+    rfb_track [rfb_get ron] [list {*}$nand_x $xd]
+    set xs [expr {$rfb_main_switch_x + 100 * 0.24 + 0.36}]
+    rfb_track [rfb_get ron2] [list $xs [expr {-$xs}]]
+
+    # gate tracks across both sides
+    foreach K {0 1 2 3} {
         set nf [expr {1 << $K}]
-        set xg [expr {$nf == 1 ? $c : $c + $nf * 0.24 + 0.36}]
-        rfb_track [rfb_get t$K] [list $xg [expr {-$xg}]]
-        rfb_track [rfb_get tb$K] [list $c [expr {-$c}]]
+        foreach {network n_track p_track} {A t tb B o f} {
+            set c [rfb_column_x $network $K]
+            set xg [expr {$nf == 1 ? $c : $c + $nf * 0.24 + 0.36}]
+            rfb_track [rfb_get $n_track$K] [list $xg [expr {-$xg}]]
+            rfb_track [rfb_get $p_track$K] [list $c [expr {-$c}]]
+        }
     }
 
     # gain_trim pads and straps up to the t tracks
@@ -397,8 +617,7 @@ proc draw_rfb {} {
     }
 
     # n-well over the pfet row
-    set yp [rfb_get pmos]
-    set xw [expr {[dict get $rfb_column 0] - 0.89 - 0.265}]
+    set xw [expr {[rfb_column_x B 0] - 0.89 - 0.265}]
     rfb_paint nwell $xw [expr {$yp - 2.595}] [expr {-$xw}] [expr {$yp + 2.595}]
 
     # rails, the vss track and the outer vss straps
@@ -415,26 +634,30 @@ proc draw_rfb {} {
         rfb_via2 $rfb_vss_x $yvss
 
         # main row ring and dummy segment
-        rfb_stack $rfb_vss_x $ym
-        set xd [rfb_main_x 9]
-        rfb_paint m1 [expr {$xd + 2.7}] [expr {$ym + 2.2}] [expr {$rfb_vss_x + 0.1}] [expr {$ym + 4.05}]
-        rfb_paint m1 [expr {$xd + 2.7}] [expr {$ym - 4.05}] [expr {$rfb_vss_x + 0.1}] [expr {$ym - 2.2}]
+        rfb_via1 $rfb_ring_x $ym
+        rfb_hwire m2 [expr {$rfb_ring_x - 0.18}] [expr {$rfb_vss_x + 0.19}] $ym 0.4
+        rfb_via2 $rfb_vss_x $ym
+        set xd [rfb_main_x 17]
+        rfb_paint m1 [expr {$xd + 2.7}] [expr {$ym + 2.2}] [expr {$rfb_ring_x + 0.1}] [expr {$ym + 4.05}]
+        rfb_paint m1 [expr {$xd + 2.7}] [expr {$ym - 4.05}] [expr {$rfb_ring_x + 0.1}] [expr {$ym - 2.2}]
 
-        # trim row ring and dummy unit
-        set xring 19.045
-        rfb_via1 $xring $yt
-        rfb_hwire m2 [expr {$xring - 0.18}] [expr {$rfb_vss_x + 0.19}] $yt 0.4
-        rfb_via2 $rfb_vss_x $yt
-        set xd [rfb_trim_x 31]
-        rfb_paint m1 [expr {$xd + 0.2}] [expr {$yt + 4.85}] [expr {$xring + 0.05}] [expr {$yt + 6.75}]
-        rfb_paint m1 [expr {$xd + 0.2}] [expr {$yt - 6.75}] [expr {$xring + 0.05}] [expr {$yt - 4.85}]
+        # trim row rings and dummy units
+        foreach row {1 2} {
+            set yt [rfb_get trim$row]
+            set xring 19.045
+            rfb_via1 $xring $yt
+            rfb_hwire m2 [expr {$xring - 0.18}] [expr {$rfb_vss_x + 0.19}] $yt 0.4
+            rfb_via2 $rfb_vss_x $yt
+            set xd [rfb_trim_x 31]
+            rfb_paint m1 [expr {$xd + 0.2}] [expr {$yt + 4.85}] [expr {$xring + 0.05}] [expr {$yt + 6.75}]
+            rfb_paint m1 [expr {$xd + 0.2}] [expr {$yt - 6.75}] [expr {$xring + 0.05}] [expr {$yt - 4.85}]
+        }
     }
     set rfb_mirror 1
 
     # ports, in subcircuit order
-    set y_top_pad [rfb_get top_pad]
-    set x_in [rfb_main_x 1]
-    set x_out [rfb_main_x 7]
+    set x_in [rfb_main_x [lindex [rfb_network_main A] 0]]
+    set x_out [rfb_main_x [lindex [rfb_network_main A] 3]]
     set ports [list \
         vdd metal2 0 [expr {[lindex $rail 0] + 0.8}] \
         vss metal2 0 0.8 \
@@ -445,6 +668,7 @@ proc draw_rfb {} {
     foreach K {0 1 2 3} {
         lappend ports gain_trim$K metal3 [rfb_trim_pad_x $K] $y_pad
     }
+    lappend ports short_range metal3 3.0 $y_top_pad
     set index 1
     foreach {name layer x y} $ports {
         draw_port $name $layer $index [expr {$x - 0.3}] [expr {$y - 0.3}] \

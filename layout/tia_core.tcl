@@ -27,7 +27,7 @@ units microns
 set cmfb_top 65.9
 set gap_b 4.0
 set rfb_bottom [expr {$cmfb_top + $gap_b}]
-set rfb_top [expr {$rfb_bottom + 59.4}]
+set rfb_top [expr {$rfb_bottom + 99.6}]
 
 box values 0 0 0 0
 getcell cmfb child 0 0 parent 0 0
@@ -40,7 +40,7 @@ draw_paint m2 -30.8 63.3 30.8 [expr {$rfb_bottom + 1.6}]
 # outp and outn: rfb's bottom pads down to cmfb's top pads, jogging in the gap
 set y_jog [expr {$cmfb_top + $gap_b / 2.0}]
 foreach sign {-1 1} {
-    core_jog [expr {$sign * 15.525}] [expr {$rfb_bottom + 0.5}] [expr {$sign * 8.0}] [expr {$cmfb_top - 0.2}] $y_jog
+    core_jog [expr {$sign * 46.575}] [expr {$rfb_bottom + 0.5}] [expr {$sign * 8.0}] [expr {$cmfb_top - 0.2}] $y_jog
 }
 
 # trim bits: rfb's pads extended into the gap
@@ -53,7 +53,7 @@ draw_via via3 -1.6 [expr {$cmfb_top - 0.5}]
 draw_paint m4 -1.9 [expr {$cmfb_top - 0.8}] -1.3 [expr {$rfb_top + 2.0}]
 
 # ota on top of rfb: rfb's vdd rail faces ota's vss rail across gap A,
-# which carries inp, inn, the cmc jog (m4) and ib_ota
+# which carries inp, inn, the cmc jog (m4), ib_ota and short_range
 set gap_a 4.0
 set ota_y [expr {$rfb_top + $gap_a}]
 set ota_top [expr {$ota_y + 107.4}]
@@ -62,7 +62,7 @@ getcell ota child 0 0 parent 0 $ota_y
 
 set y_jog_a [expr {$rfb_top + $gap_a / 2.0}]
 foreach sign {-1 1} {
-    core_jog [expr {$sign * 21.735}] [expr {$rfb_top - 0.5}] [expr {$sign * 6.0}] [expr {$ota_y + 0.7}] $y_jog_a
+    core_jog [expr {$sign * 40.365}] [expr {$rfb_top - 0.5}] [expr {$sign * 6.0}] [expr {$ota_y + 0.7}] $y_jog_a
 }
 
 # cmc: the m4 riser jogs over to ota's pad
@@ -72,6 +72,9 @@ draw_via via3 -3.0 [expr {$ota_y + 1.0}]
 
 # ib_ota: ota's pad extended into gap A
 draw_paint m3 -0.3 [expr {$y_jog_a - 0.3}] 0.3 [expr {$ota_y + 1.0}]
+
+# short_range: rfb's top pad straight up to ota's pad
+draw_paint m3 2.7 [expr {$rfb_top - 0.8}] 3.3 [expr {$ota_y + 1.0}]
 
 # ota's outputs and cmfb's inputs extended beyond the outline
 foreach x {-36.2 36.2} {
@@ -96,7 +99,7 @@ foreach sign {-1 1} {
     foreach {inner y1 y2 spine} [list \
             30.8 0 2.95 $xd \
             30.8 63.3 [expr {$rfb_bottom + 1.6}] $xs \
-            33.7 [expr {$rfb_bottom + 57.8}] $rfb_top $xd \
+            59.3 [expr {$rfb_bottom + 98.0}] $rfb_top $xd \
             67.25 $ota_y [expr {$ota_y + 2.0}] $xs \
             67.25 [expr {$ota_top - 2.0}] $ota_top $xd] {
         set outer [expr {abs($spine) + 0.75}]
@@ -130,7 +133,8 @@ set ports [list \
     gain_trim0 metal3 -2.4 [expr {$y_jog - 0.1}] \
     gain_trim1 metal3 -0.8 [expr {$y_jog - 0.1}] \
     gain_trim2 metal3 0.8 [expr {$y_jog - 0.1}] \
-    gain_trim3 metal3 2.4 [expr {$y_jog - 0.1}]]
+    gain_trim3 metal3 2.4 [expr {$y_jog - 0.1}] \
+    short_range metal3 3.0 [expr {$y_jog_a - 0.1}]]
 set index 1
 foreach {name layer x y} $ports {
     draw_port $name $layer $index $x $y $x $y
