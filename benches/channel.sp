@@ -1,6 +1,7 @@
 * channel: beat tone through the whole channel while the leakage (50 uA unless set) is nulled
 .include ../ip/tia.spice
 .include harness.inc
+.include solver.inc
 xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 {vdd}
 * beat tone, 2 MHz and 100 uA

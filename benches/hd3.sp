@@ -1,6 +1,7 @@
 * hd3: 1 MHz tone scaled to a differential output swing (0.8 Vpp unless set), with the leakage present
 .include ../ip/tia.spice
 .include harness.inc
+.include solver.inc
 xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 .option reltol=1e-5
 vsup vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * range_switch: range changes with 50 uA of leakage nulled and a 2 MHz beat tone on
 .include ../ip/tia.spice
 .include harness.inc
+.include solver.inc
 xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 {vdd}
 iin inn inp dc 0 ac 1 sin(0 100u 2meg 0)

@@ -1,6 +1,7 @@
 * startup: supply ramp from every node at 0 V with the leakage present
 .include ../ip/tia.spice
 .include harness.inc
+.include solver.inc
 .param power_up=1
 xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})

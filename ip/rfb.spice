@@ -75,14 +75,15 @@ xmp3 b3 tb3 in vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48
 
 * Main switch of network B, NMOS alone. With 0.81 V of drive at ss, 1.62 V,
 * -40 C a PMOS gives a fifth of the NMOS's conductance for as much capacitance.
-* 500 um for about 24 Ohm there and 0.35 pF off; the models bin lvt at
-* l = 0.15 only up to w = 100, so it is five devices.
+* 500 um for about 25 Ohm there and 0.26 pF off, drawn as 50 fingers of
+* 10 um. The kit's binned models take lvt at l = 0.15 only up to w = 100, so
+* it is five devices.
 .subckt rfb_main_switch vss gate in main
-xm1 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xm2 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xm3 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xm4 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xm5 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm1 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xm2 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xm3 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xm4 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xm5 main gate in vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 .ends rfb_main_switch
 
 * static gates of the trim and range bits

@@ -6,7 +6,7 @@ set rfb_mirror 1
 
 # Row and track heights (um)
 set rfb_y [dict create \
-    vss_rail {0 1.6} vdd_rail {98.0 99.6} pad 0.8 top_pad 98.8 \
+    vss_rail {0 1.6} vdd_rail {103.0 104.6} pad 0.8 top_pad 103.8 \
     c1_n 2.2 c1_p 2.9 c2_n 3.6 c2_p 4.3 main 10.1 \
     ma_n 15.7 ma_p 16.4 mb_n 17.1 mb_p 17.8 in_stack 15.7 \
     1bo_n 18.5 1bo_p 19.2 1bt_n 19.9 1bt_p 20.6 \
@@ -15,11 +15,11 @@ set rfb_y [dict create \
     2bo_n 41.8 2bo_p 42.5 2bt_n 43.2 2bt_p 43.9 \
     trim2 52.0 \
     2a1 60.2 2a2 60.9 2a3 61.6 2a4 62.3 2a5 63.0 2a6 63.7 2a7 64.4 \
-    ron2 65.1 main_n 65.8 main_switch 69.4 in2 73.0 \
-    vss 73.9 ron 74.6 t0 75.3 t1 76.0 t2 76.7 t3 77.4 \
-    o0 78.1 o1 78.8 o2 79.5 o3 80.2 bn 80.9 \
-    nmos 83.1 in 85.4 gap 85.6 pmos 88.6 bp 91.7 \
-    tb0 92.4 tb1 93.1 tb2 93.8 tb3 94.5 f0 95.2 f1 95.9 f2 96.6 f3 97.3]
+    ron2 65.1 main_n 65.8 main_switch 71.9 in2 78.0 \
+    vss 78.9 ron 79.6 t0 80.3 t1 81.0 t2 81.7 t3 82.4 \
+    o0 83.1 o1 83.8 o2 84.5 o3 85.2 bn 85.9 \
+    nmos 88.1 in 90.4 gap 90.6 pmos 93.6 bp 96.7 \
+    tb0 97.4 tb1 98.1 tb2 98.8 tb3 99.5 f0 100.2 f1 100.9 f2 101.6 f3 102.3]
 
 # Half width of the block, x of the outer vss straps and of the main row's
 # ring contacts
@@ -38,8 +38,9 @@ set rfb_column [dict create \
 # their centroid on the row's centre, x = 0.
 set rfb_main [dict create A {2 7 9 16} B {5 4 11 14}]
 
-# Centre of side n's main switch
+# Centre and fingers of side n's main switch
 set rfb_main_switch_x -31.165
+set rfb_main_switch_nf 50
 
 # Owner of each branch in the two trim rows. Every row holds 30 units of all
 # four networks, so each branch keeps its centroid on the unit next to the
@@ -232,19 +233,20 @@ proc rfb_switch {name c K gate_n gate_p} {
     return $sources
 }
 
-# Main switch of network B: one nfet of 100 fingers of 5 um, sources up to
+# Main switch of network B: one nfet of 50 fingers of 10 um, sources up to
 # the in2 track, drains down to main_n, gate bars tied at the inner end and
 # taken down to the range_on track.
 proc rfb_main_switch {side} {
-    global rfb_main_switch_x
-    set nf 100
+    global rfb_main_switch_x rfb_main_switch_nf
+    set nf $rfb_main_switch_nf
+    set half 5.0
     set c $rfb_main_switch_x
     set ys [rfb_get main_switch]
     set yin [rfb_get in2]
     set ymain [rfb_get main_n]
 
     rfb_place xmain_$side sky130_fd_pr__nfet_01v8_lvt $c $ys \
-        w 5 l 0.15 nf $nf viagl 100
+        w [expr {2 * $half}] l 0.15 nf $nf viagl 100
 
     set sources {}
     set drains [list [rfb_main_x [lindex [rfb_network_main B] 0]]]
@@ -264,14 +266,14 @@ proc rfb_main_switch {side} {
 
     set xs [expr {$c + $nf * 0.24 + 0.36}]
     set first [expr {$c - ($nf - 1) * 0.24}]
-    rfb_paint m1 [expr {$first + 0.48 - 0.145}] [expr {$ys + 2.66}] [expr {$xs + 0.07}] [expr {$ys + 2.89}]
-    rfb_paint m1 [expr {$first - 0.145}] [expr {$ys - 2.89}] [expr {$xs + 0.07}] [expr {$ys - 2.66}]
-    rfb_vwire m1 $xs [rfb_get ron2] [expr {$ys + 2.89}] 0.14
+    rfb_paint m1 [expr {$first + 0.48 - 0.145}] [expr {$ys + $half + 0.16}] [expr {$xs + 0.07}] [expr {$ys + $half + 0.39}]
+    rfb_paint m1 [expr {$first - 0.145}] [expr {$ys - $half - 0.39}] [expr {$xs + 0.07}] [expr {$ys - $half - 0.16}]
+    rfb_vwire m1 $xs [rfb_get ron2] [expr {$ys + $half + 0.39}] 0.14
     rfb_via1 $xs [rfb_get ron2]
 
     # ring up to the vss track
     set xr [expr {$c - $nf * 0.24 - 0.57}]
-    rfb_vwire m1 $xr [expr {$ys + 3.0}] [rfb_get vss] 0.23
+    rfb_vwire m1 $xr [expr {$ys + $half + 0.5}] [rfb_get vss] 0.23
     rfb_via1 $xr [rfb_get vss]
     return $sources
 }
@@ -522,7 +524,7 @@ proc rfb_nand {K xb} {
 }
 
 proc draw_rfb {} {
-    global rfb_mirror rfb_half rfb_vss_x rfb_ring_x rfb_main_switch_x
+    global rfb_mirror rfb_half rfb_vss_x rfb_ring_x rfb_main_switch_x rfb_main_switch_nf
     load rfb
     units microns
     set rfb_mirror 1
@@ -592,7 +594,7 @@ proc draw_rfb {} {
     rfb_vwire m3 $xd [expr {[rfb_get ron2] - 0.19}] [rfb_get ron] 0.4
     rfb_via2 $xd [rfb_get ron2]
     rfb_track [rfb_get ron] [list {*}$nand_x $xd]
-    set xs [expr {$rfb_main_switch_x + 100 * 0.24 + 0.36}]
+    set xs [expr {$rfb_main_switch_x + $rfb_main_switch_nf * 0.24 + 0.36}]
     rfb_track [rfb_get ron2] [list $xs [expr {-$xs}]]
 
     # gate tracks across both sides

@@ -27,7 +27,7 @@ units microns
 set cmfb_top 65.9
 set gap_b 4.0
 set rfb_bottom [expr {$cmfb_top + $gap_b}]
-set rfb_top [expr {$rfb_bottom + 99.6}]
+set rfb_top [expr {$rfb_bottom + 104.6}]
 
 box values 0 0 0 0
 getcell cmfb child 0 0 parent 0 0
@@ -99,7 +99,7 @@ foreach sign {-1 1} {
     foreach {inner y1 y2 spine} [list \
             30.8 0 2.95 $xd \
             30.8 63.3 [expr {$rfb_bottom + 1.6}] $xs \
-            59.3 [expr {$rfb_bottom + 98.0}] $rfb_top $xd \
+            59.3 [expr {$rfb_bottom + 103.0}] $rfb_top $xd \
             67.25 $ota_y [expr {$ota_y + 2.0}] $xs \
             67.25 [expr {$ota_top - 2.0}] $ota_top $xd] {
         set outer [expr {abs($spine) + 0.75}]

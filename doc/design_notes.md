@@ -154,3 +154,9 @@ The second-stage PMOS went from l = 0.35 to l = 0.5 at the same width, which rai
 ## OTA loop below the servo's corner
 
 Once the phase-margin measurement refused a loop that is not negative feedback at its lowest frequency (finding V1), every ota_loop run failed: at 100 Hz the loop read 100 to 160 at -178 to -179° (signoff sim ota_loop on the schematic, every corner, both ranges). The CMFB loop read 0° there and the servo loop -77 to -83°. With the OTA's outputs broken, the servo still closes a loop of its own through the feedback resistors, and without the OTA's inversion in it that loop has the opposite sign. The loop as broken therefore holds a right-half-plane pole below the servo's corner, and its return ratio starts at -180° and comes round to about -15° by 100 kHz. Its crossover and margin near 40 MHz are those of the OTA. The OTA's loop is now swept from 100 kHz, above the servo's band, so the check on the sign reads the OTA's own loop. The CMFB, servo and core loops are still swept from 100 Hz.
+
+## Sign-off time with network B drawn
+
+The first whole run with the short range drawn, `signoff run signoff/tia.toml` at commit 1ca55f6 in a clean checkout, took 2811 s, of which 2608 s were the rows, against about 15 minutes for all of CI before. The extracted core had grown from about 480 devices to 851, 200 of them the 5 µm fingers of B's two main switches. The rows' run folders put 6146 s of simulation in the six channel runs and 6132 s in the 100 Monte Carlo samples. Every operating point of the extracted channel fails ngspice's direct Newton step and goes through gmin stepping, about 6 s each, and a sample of offset_mc holds ten of them.
+
+Two changes brought it down, each timed on a 40 µs copy of that run's channel deck at tt, one thread: 192 s as it was, 110 s with KLU and 86 s with KLU and B's main switches as one device a side. The decks without .noise now take KLU (`benches/solver.inc`), which gave the same figures as the default solver in the ac bench at tt. B's main switches are drawn as 50 fingers of 10 µm a side in place of 100 of 5 µm, with the rfb block 5 µm taller for them, which keeps their 500 µm. `signoff run signoff/tia_core.toml` passed with them (DRC, LVS, both core rows and the layout's fault).
