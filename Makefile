@@ -87,7 +87,7 @@ endef
 
 sweep-hd3: layout
 	$(call simulate,hd3,hd3 --corner ss_cold --at swing_vpp=$(HD3_SWINGS))
-	$(call tabulate,hd3,--corners ss_cold --values $(HD3_SWINGS))
+	$(call tabulate,hd3,--corners ss_cold --values $(HD3_SWINGS) --ranges 0,1)
 
 sweep-codes: layout
 	$(call simulate,codes,codes --corner $(CODE_CORNERS))
@@ -95,7 +95,7 @@ sweep-codes: layout
 
 sweep-leak: layout
 	$(call simulate,leak,channel --corner ss_cold --at leakage_ua=$(LEAKAGES_UA))
-	$(call tabulate,leak,--corners ss_cold --values $(LEAKAGES_UA))
+	$(call tabulate,leak,--corners ss_cold --values $(LEAKAGES_UA) --ranges 0,1)
 
 lock:
 	$(SIGNOFF) lock

@@ -13,6 +13,9 @@ from pathlib import Path
 TARGET_KOHM = 2.0
 CODES = range(16)
 CORE = "tia_core"
+# the deck parameter of the range, and each range's name in the tables
+RANGE = "short_range"
+RANGE_NAMES = {0: "long", 1: "short"}
 
 
 class SweepError(ValueError):
@@ -23,6 +26,7 @@ class SweepError(ValueError):
 class Point:
     corner: str
     value: float | None = None
+    range: int = 0
     figures: dict = dataclasses.field(default_factory=dict)
     failure: str = ""
 
@@ -57,8 +61,20 @@ def _figures(summary):
     return {pair[1]: pair[2] for pair in pairs}
 
 
+def _range(changes, name):
+    """The range a point ran in: 0 unless it sets short_range to 0 or 1."""
+    if RANGE not in changes:
+        return 0
+    number = _number(changes.pop(RANGE))
+    if number not in RANGE_NAMES:
+        raise SweepError(f"point {name!r} sets {RANGE} to neither 0 nor 1")
+    return int(number)
+
+
 def _point(match, parameter, needed):
     changes = dict(FIGURE.findall(match["changes"]))
+    name = match[0].split(':')[0]
+    range_ = _range(changes, name)
     if parameter is None:
         value = None
         if changes:
@@ -73,7 +89,7 @@ def _point(match, parameter, needed):
 
     printed = _figures(match["summary"])
     if printed is None:
-        return Point(match["corner"], value, failure=match["summary"].strip() or "no reason printed")
+        return Point(match["corner"], value, range_, failure=match["summary"].strip() or "no reason printed")
     figures, missing = {}, []
     for name in needed:
         number = _number(printed.get(name, ""))
@@ -81,12 +97,13 @@ def _point(match, parameter, needed):
             missing.append(f"{name}={printed[name]}" if name in printed else f"no {name}")
         figures[name] = number
     if missing:
-        return Point(match["corner"], value, failure="no single value: " + ", ".join(missing))
-    return Point(match["corner"], value, figures)
+        return Point(match["corner"], value, range_, failure="no single value: " + ", ".join(missing))
+    return Point(match["corner"], value, range_, figures)
 
 
-def parse_log(text, bench, parameter, needed, corners, values=(None,)):
-    """Every expected point of one signoff sim run, in the order asked for."""
+def parse_log(text, bench, parameter, needed, corners, values=(None,), ranges=(0,)):
+    """Every expected point of one signoff sim run, in the order asked for:
+    by corner, then range, then value."""
     footer = [FOOTER.fullmatch(line) for line in text.splitlines() if line.startswith("Not a sign-off.")]
     if len(footer) != 1 or footer[0] is None:
         raise SweepError("the log has no closing 'Not a sign-off.' line, so the run did not finish")
@@ -103,15 +120,16 @@ def parse_log(text, bench, parameter, needed, corners, values=(None,)):
         if match is None or match["bench"] != bench:
             raise SweepError(f"cannot read the line {line!r}")
         point = _point(match, parameter, needed)
-        key = (point.corner, point.value)
+        key = (point.corner, point.range, point.value)
         if key in found:
             raise SweepError(f"the point {line.split(':')[0]} is printed twice")
         found[key] = point
 
-    wanted = [(corner, value) for corner in corners for value in values]
+    wanted = [(corner, range_, value) for corner in corners for range_ in ranges for value in values]
     if missing := [key for key in wanted if key not in found]:
-        corner, value = missing[0]
-        where = corner if parameter is None else f"{corner} {parameter}={value:g}"
+        corner, range_, value = missing[0]
+        where = corner + f" {RANGE}={range_}" * bool(range_)
+        where += "" if parameter is None else f" {parameter}={value:g}"
         raise SweepError(f"no line for {bench} {where} ({len(missing)} of {len(wanted)} points missing)")
     if extra := [key for key in found if key not in wanted]:
         raise SweepError(f"the log holds points that were not asked for: {extra}")
@@ -203,16 +221,18 @@ def _table(header, rows):
 
 
 def render_hd3(run):
-    rows = [[f"{point.value:.1f}", _cell(point, "out_vpp", ".3f"), _cell(point, "hd3_dbc", ".1f"), _status(point)]
+    rows = [[RANGE_NAMES[point.range], f"{point.value:.1f}", _cell(point, "out_vpp", ".3f"),
+             _cell(point, "hd3_dbc", ".1f"), _status(point)]
             for point in run.points]
-    return _table(["Swing set, Vpp", "Swing measured, Vpp", "HD3, dBc", "Status"], rows)
+    return _table(["Range", "Swing set, Vpp", "Swing measured, Vpp", "HD3, dBc", "Status"], rows)
 
 
 def render_leak(run):
-    rows = [[f"{point.value:g}", _cell(point, "residual_mv", "#.3g"), _cell(point, "servo_vint_end", ".3f"),
-             _cell(point, "z_kohm", ".3f"), _cell(point, "error_pct", "#.3g"), _status(point)]
+    rows = [[RANGE_NAMES[point.range], f"{point.value:g}", _cell(point, "residual_mv", "#.3g"),
+             _cell(point, "servo_vint_end", ".3f"), _cell(point, "z_kohm", ".3f"),
+             _cell(point, "error_pct", "#.3g"), _status(point)]
             for point in run.points]
-    return _table(["Leakage, µA", "Residual, mV", "Integrator at 320 µs, V", "Transimpedance, kΩ",
+    return _table(["Range", "Leakage, µA", "Residual, mV", "Integrator at 320 µs, V", "Transimpedance, kΩ",
                    "Channel error, %", "Status"], rows)
 
 
@@ -240,7 +260,8 @@ SWEEPS = {
         "HD3 against output swing", "hd3", "swing_vpp", ("hd3_dbc", "out_vpp"),
         "The hd3 bench scales its 1 MHz input in an ac run to each differential output swing, "
         "with 50 µA of leakage nulled by the servo, and takes the third harmonic over the last "
-        "5 µs of a 20 µs transient. The specification's limit is -50 dBc at 0.8 Vpp (stretch -60 dBc)."),
+        "5 µs of a 20 µs transient, in the long range (2.0 kΩ) and the short range (1.0 kΩ). The "
+        "specification's limit is -50 dBc at 0.8 Vpp (stretch -60 dBc)."),
     "codes": Sweep(
         "Transimpedance at each gain trim code", "codes", None,
         tuple(f"z_code{code}_kohm" for code in CODES),
@@ -252,8 +273,9 @@ SWEEPS = {
         ("residual_mv", "servo_vint_end", "z_kohm", "error_pct"),
         "The channel bench steps the differential leakage on at 5 µs with the 2 MHz, 100 µA beat tone "
         "running, and takes the output's mean over whole tone periods from 300 µs to 320 µs as the "
-        "residual. The channel error is the figure of the function row (at most 10 %), the larger of "
-        "the gain error against 2.0 kΩ and the residual against 100 mV."),
+        "residual, in the long range (2.0 kΩ) and the short range (1.0 kΩ). The channel error is the "
+        "figure of the function rows (at most 10 %), the larger of the gain error against the range's "
+        "transimpedance and the residual against 100 mV."),
 }
 
 
@@ -284,6 +306,8 @@ def build_parser():
     parser.add_argument("--corners", required=True, type=lambda text: _list(text, str))
     parser.add_argument("--values", type=lambda text: _list(text, float),
                         help="the swept parameter's values, in the order of the table")
+    parser.add_argument("--ranges", type=lambda text: _list(text, int), default=[0],
+                        help="the ranges that the log holds, 0 (long) and 1 (short)")
     parser.add_argument("--started", type=float, required=True, help="start of the runs, in s since the epoch")
     parser.add_argument("--jobs", type=int, required=True, help="simulations at a time")
     return parser
@@ -295,7 +319,10 @@ def main(argv=None):
     try:
         if (args.values is None) != (sweep.parameter is None):
             raise SweepError(f"--values is {'not ' * (sweep.parameter is None)}taken by the {args.kind} sweep")
-        run = read_log(args.log, sweep.bench, sweep.parameter, sweep.needed, args.corners, args.values or (None,))
+        if unknown := [value for value in args.ranges if value not in RANGE_NAMES]:
+            raise SweepError(f"--ranges takes 0 and 1, not {unknown[0]}")
+        run = read_log(args.log, sweep.bench, sweep.parameter, sweep.needed, args.corners,
+                       args.values or (None,), args.ranges)
         # The log's last write is the end of the runs, so a table written again
         # from the same log keeps their date and wall time.
         finished = Path(args.log).stat().st_mtime

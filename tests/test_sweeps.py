@@ -39,9 +39,9 @@ def test_hd3_failed_point_is_a_failed_row():
     run = hd3_run()
     assert run.points[1].failure.startswith("ngspice: ERROR: fatal error")
     lines = sweeps.render_hd3(run)
-    assert "| 0.2 | 0.199 | -88.4 | simulated |" in lines
-    assert lines[3].startswith("| 0.4 | failed | failed | failed: ngspice: ERROR")
-    assert "| 0.8 | 0.797 | -63.3 | simulated |" in lines
+    assert "| long | 0.2 | 0.199 | -88.4 | simulated |" in lines
+    assert lines[3].startswith("| long | 0.4 | failed | failed | failed: ngspice: ERROR")
+    assert "| long | 0.8 | 0.797 | -63.3 | simulated |" in lines
     assert len(lines) == 5
 
 
@@ -50,9 +50,9 @@ def test_leak_keeps_the_residual_sign():
     residuals = [point.figures["residual_mv"] for point in run.points]
     assert residuals == [-0.2875, 0.43126, 35.017]
     lines = sweeps.render_leak(run)
-    assert "| 0 | -0.287 | 0.713 | 1.960 | 1.99 | simulated |" in lines
-    assert "| 50 | 0.431 | 1.180 | 1.959 | 2.07 | simulated |" in lines
-    assert "| 100 | 35.0 | 1.521 | 1.901 | 35.0 | simulated |" in lines
+    assert "| long | 0 | -0.287 | 0.713 | 1.960 | 1.99 | simulated |" in lines
+    assert "| long | 50 | 0.431 | 1.180 | 1.959 | 2.07 | simulated |" in lines
+    assert "| long | 100 | 35.0 | 1.521 | 1.901 | 35.0 | simulated |" in lines
 
 
 def test_codes_columns_and_failed_corner():
@@ -69,6 +69,42 @@ def test_codes_columns_and_failed_corner():
     assert "| 0 | 2.463 | 2.910 | failed |" in lines
     assert "| 8 | 1.987 | 2.349 | failed |" in lines
     assert "| nearest 2.0 kΩ | 8 | 15 |  |" in lines
+
+
+SHORT_HD3 = """\
+hd3 ss_cold swing_vpp=0.4: hd3_dbc=-69.4, out_vpp=0.399
+hd3 ss_cold short_range=1 swing_vpp=0.4: hd3_dbc=-68.3, out_vpp=0.398
+hd3 ss_cold swing_vpp=0.8: hd3_dbc=-63.4, out_vpp=0.797
+hd3 ss_cold short_range=1.0 swing_vpp=0.8: hd3_dbc=-60.7, out_vpp=0.796
+Not a sign-off. Schematic of servo, bias; runs in build/signoff/tia.sim.hd3/spec
+"""
+
+
+def test_points_of_both_ranges_by_range_then_value():
+    run = sweeps.parse_log(SHORT_HD3, *HD3, ["ss_cold"], [0.4, 0.8], [0, 1])
+    assert [(point.range, point.value) for point in run.points] == [(0, 0.4), (0, 0.8), (1, 0.4), (1, 0.8)]
+    assert run.points[3].figures["hd3_dbc"] == -60.7
+    lines = sweeps.render_hd3(run)
+    assert lines[2] == "| long | 0.4 | 0.399 | -69.4 | simulated |"
+    assert lines[5] == "| short | 0.8 | 0.796 | -60.7 | simulated |"
+
+
+def test_short_points_that_were_not_asked_for_fail():
+    with pytest.raises(SweepError, match="not asked for"):
+        sweeps.parse_log(SHORT_HD3, *HD3, ["ss_cold"], [0.4, 0.8])
+
+
+def test_a_missing_short_point_fails():
+    text = SHORT_HD3.replace("hd3 ss_cold short_range=1 swing_vpp=0.4: hd3_dbc=-68.3, out_vpp=0.398\n", "")
+    with pytest.raises(SweepError, match="no line for hd3 ss_cold short_range=1 swing_vpp=0.4"):
+        sweeps.parse_log(text, *HD3, ["ss_cold"], [0.4, 0.8], [0, 1])
+
+
+@pytest.mark.parametrize("flag", ["2", "0.5", "yes"])
+def test_a_range_that_is_neither_0_nor_1_fails(flag):
+    text = SHORT_HD3.replace("short_range=1 swing_vpp=0.4", f"short_range={flag} swing_vpp=0.4")
+    with pytest.raises(SweepError, match="neither 0 nor 1"):
+        sweeps.parse_log(text, *HD3, ["ss_cold"], [0.4, 0.8], [0, 1])
 
 
 @pytest.mark.parametrize("low, high, nearest", [(1.95, 2.03, 1), (2.03, 1.95, 0), (2.2, 1.7, 0)])
@@ -122,7 +158,7 @@ def test_figure_without_one_value_is_a_failed_row(printed, why):
     text = case_text("sweep_hd3.log").replace("hd3_dbc=-63.298", printed)
     point = hd3_run(text).points[2]
     assert point.failure == f"no single value: {why}"
-    assert sweeps.render_hd3(hd3_run(text))[4].startswith("| 0.8 | failed | failed | failed: no single value")
+    assert sweeps.render_hd3(hd3_run(text))[4].startswith("| long | 0.8 | failed | failed | failed: no single value")
 
 
 def test_sweep_with_no_simulated_point_fails():
@@ -168,7 +204,7 @@ def test_cli_writes_a_generated_table(tmp_path):
     assert "Run on 2026-01-02 at commit " in text
     assert "ss_cold (ss, 1.62 V, -40 °C)" in text
     assert "It took 10.0 min of wall time with 3 simulations at a time." in text
-    assert "| 0.4 | failed | failed | failed: ngspice" in text
+    assert "| long | 0.4 | failed | failed | failed: ngspice" in text
 
 
 def test_cli_refuses_a_log_older_than_the_runs(tmp_path):
