@@ -159,4 +159,14 @@ Once the phase-margin measurement refused a loop that is not negative feedback a
 
 The first whole run with the short range drawn, `signoff run signoff/tia.toml` at commit 1ca55f6 in a clean checkout, took 2811 s, of which 2608 s were the rows, against about 15 minutes for all of CI before. The extracted core had grown from about 480 devices to 851, 200 of them the 5 µm fingers of B's two main switches. The rows' run folders put 6146 s of simulation in the six channel runs and 6132 s in the 100 Monte Carlo samples. Every operating point of the extracted channel fails ngspice's direct Newton step and goes through gmin stepping, about 6 s each, and a sample of offset_mc holds ten of them.
 
-Two changes brought it down, each timed on a 40 µs copy of that run's channel deck at tt, one thread: 192 s as it was, 110 s with KLU and 86 s with KLU and B's main switches as one device a side. The decks without .noise now take KLU (`benches/solver.inc`), which gave the same figures as the default solver in the ac bench at tt. B's main switches are drawn as 50 fingers of 10 µm a side in place of 100 of 5 µm, with the rfb block 5 µm taller for them, which keeps their 500 µm. `signoff run signoff/tia_core.toml` passed with them (DRC, LVS, both core rows and the layout's fault).
+Two changes brought it down, each timed on a 40 µs copy of that run's channel deck at tt, one thread: 192 s as it was, 110 s with KLU and 86 s with KLU and B's main switches as one device a side. The decks without .noise now take KLU (`benches/solver.inc`), which gave the same figures as the default solver in the ac bench at tt. B's main switches are drawn as 50 fingers of 10 µm a side in place of 100 of 5 µm, with the rfb block 5 µm taller for them, which keeps their 500 µm. `signoff run signoff/tia_core.toml` passed with them (DRC, LVS, both core rows and the layout's fault). The whole run at commit be5a4b9 then took 1617 s, 1504 s of it the rows, whose simulations added up to about 9,800 s on 8 cores. The three short-range channel runs came last, because signoff starts the runs in the order of the rows and the locked rows come first, so the project's transient rows now lead its own rows, and the trim-search test runs its three corners in one `signoff sim`.
+
+## Drawing the short range
+
+Three things came up while drawing network B and the new OTA devices, each found by DRC or LVS of the block alone (scratch extraction and Netgen compare of the cell against its subcircuit, and KLayout's DRC deck) before `signoff run signoff/tia_core.toml`.
+
+- One trim row of 60 units cannot hold all four networks' branches with each branch's centroid on the row's centre, because the four single-unit branches (bit 3 of A and B, both sides) would all need the two middle positions while side p mirrors side n. The trim units are in two rows of 30, each laid out like the old single row and each holding branches of all four networks (row 1 has A's branches 0 and 3 and B's 1 and 2, row 2 the rest). The main row holds all sixteen main segments, and every network's four segments have their centroid on the row's centre.
+- The longer nulling resistors (l = 5.3) moved the generator's guard ring down, so the ring's vias at their old place landed on the resistor's lower terminal and would have shorted it to vss. They moved with the ring.
+- The generator staggers the gate contacts of l = 0.15 fingers top and bottom, so the range switches of the OTA's sinks and B's main switches have their top and bottom gate bars tied beside the device.
+
+The drawn core grew from 35,702 to 42,324 µm² (tia_core.area_um2 of the README's core run).
