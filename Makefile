@@ -13,6 +13,8 @@ SWEEP_JOBS ?= 3
 HD3_SWINGS := 0.2,0.4,0.6,0.8,1.0,1.2
 CODE_CORNERS := tt,ss_cold,ff_hot
 LEAKAGES_UA := 0,25,50,60,70,80,90,100
+# both ranges; the hd3 and channel benches run the short range for its rows
+RANGES := 0,1
 
 # the channel bench at typical
 sim: layout
@@ -87,7 +89,7 @@ endef
 
 sweep-hd3: layout
 	$(call simulate,hd3,hd3 --corner ss_cold --at swing_vpp=$(HD3_SWINGS))
-	$(call tabulate,hd3,--corners ss_cold --values $(HD3_SWINGS) --ranges 0,1)
+	$(call tabulate,hd3,--corners ss_cold --values $(HD3_SWINGS) --ranges $(RANGES))
 
 sweep-codes: layout
 	$(call simulate,codes,codes --corner $(CODE_CORNERS))
@@ -95,7 +97,7 @@ sweep-codes: layout
 
 sweep-leak: layout
 	$(call simulate,leak,channel --corner ss_cold --at leakage_ua=$(LEAKAGES_UA))
-	$(call tabulate,leak,--corners ss_cold --values $(LEAKAGES_UA) --ranges 0,1)
+	$(call tabulate,leak,--corners ss_cold --values $(LEAKAGES_UA) --ranges $(RANGES))
 
 lock:
 	$(SIGNOFF) lock
