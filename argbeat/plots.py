@@ -262,11 +262,9 @@ def _run_sentence(text, path):
     return found[1]
 
 
-def read_hd3_table(path):
-    """Amplitude in Vpp and HD3 in dBc from a markdown table, and its run."""
-    path = Path(path)
+def _hd3_rows(path):
+    """Header and body of the markdown table of an HD3 sweep, and the file's text."""
     text = _read(path)
-
     rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
             for line in text.splitlines() if line.strip().startswith("|")]
     if len(rows) < 4:
@@ -274,6 +272,37 @@ def read_hd3_table(path):
     header, rule, body = rows[0], rows[1], rows[2:]
     if not all(re.fullmatch(r":?-+:?", cell) for cell in rule):
         raise PlotError(f"{path}: the table's second line is not a rule")
+    for number, row in enumerate(body, 1):
+        if len(row) != len(header):
+            raise PlotError(f"{path} table row {number} has {len(row)} cells, "
+                            f"expected {len(header)}")
+    return header, body, text
+
+
+def hd3_ranges(path):
+    """The ranges of an HD3 table in their order, or [None] for a table of one range."""
+    header, body, _ = _hd3_rows(Path(path))
+    if "Range" not in header:
+        return [None]
+    column = header.index("Range")
+    return list(dict.fromkeys(row[column] for row in body))
+
+
+def read_hd3_table(path, range_name=None):
+    """Amplitude in Vpp and HD3 in dBc from a markdown table, and its run.
+
+    A table with a Range column is read for one range, named by range_name.
+    """
+    path = Path(path)
+    header, body, text = _hd3_rows(path)
+
+    if ("Range" in header) != (range_name is not None):
+        raise PlotError(f"{path}: a range must be named exactly where the table has a Range column")
+    if range_name is not None:
+        column = header.index("Range")
+        body = [row for row in body if row[column] == range_name]
+        if len(body) < 2:
+            raise PlotError(f"{path} holds fewer than two rows of the {range_name} range")
 
     # The sweep's table gives the swing it set and the swing it measured;
     # the measured one is plotted.
@@ -285,14 +314,9 @@ def read_hd3_table(path):
         raise PlotError(f"{path} needs one amplitude column in Vpp (the measured one, where "
                         f"there are two) and one HD3 column in dBc, not {header}")
 
-    values = []
-    for number, row in enumerate(body, 1):
-        if len(row) != len(header):
-            raise PlotError(f"{path} table row {number} has {len(row)} cells, "
-                            f"expected {len(header)}")
-        values.append([_float(row[column], f"{path} table row {number}:")
-                       for column in (amplitude[0], hd3[0])])
-    values = np.array(values)
+    values = np.array([[_float(row[column], f"{path} table row {number}:")
+                        for column in (amplitude[0], hd3[0])]
+                       for number, row in enumerate(body, 1)])
     if not np.all(np.diff(values[:, 0]) > 0):
         raise PlotError(f"{path}: the amplitudes do not rise from row to row")
     return values[:, 0], values[:, 1], _run_sentence(text, path)
@@ -385,9 +409,13 @@ def plot_offset_histogram(offsets, text, path):
 
 def plot_hd3_amplitude(table_path, path):
     """HD3 against output amplitude, from a markdown table with amplitude in Vpp and HD3 in dBc."""
-    amplitude, hd3, run = read_hd3_table(table_path)
     figure, axes = _figure()
-    axes.plot(amplitude, hd3, marker="o")
+    ranges = hd3_ranges(table_path)
+    for range_name in ranges:
+        amplitude, hd3, run = read_hd3_table(table_path, range_name)
+        axes.plot(amplitude, hd3, marker="o", label=f"{range_name} range" if range_name else None)
+    if ranges != [None]:
+        axes.legend()
     axes.set_title("Third harmonic at 1 MHz against output amplitude")
     axes.set_xlabel("Differential output amplitude (Vpp)")
     axes.set_ylabel("HD3 (dBc)")

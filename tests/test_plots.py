@@ -214,6 +214,27 @@ def test_read_hd3_table_rejects(tmp_path, old, new):
         plots.read_hd3_table(tmp_path / "hd3.md")
 
 
+def test_read_hd3_table_of_two_ranges():
+    path = CASES / "hd3_amplitude_ranges.md"
+    assert plots.hd3_ranges(path) == ["long", "short"]
+    amplitude, hd3, _ = plots.read_hd3_table(path, "short")
+    assert amplitude.tolist() == [0.398, 0.796, 1.191]
+    assert hd3.tolist() == [-68.3, -60.7, -53.0]
+    amplitude, hd3, _ = plots.read_hd3_table(path, "long")
+    assert hd3.tolist() == [-69.6, -63.4]
+    assert plots.hd3_ranges(CASES / "hd3_amplitude.md") == [None]
+
+
+@pytest.mark.parametrize("path, range_name", [
+    ("hd3_amplitude_ranges.md", None),
+    ("hd3_amplitude_ranges.md", "medium"),
+    ("hd3_amplitude.md", "long"),
+])
+def test_read_hd3_table_needs_the_right_range(path, range_name):
+    with pytest.raises(PlotError):
+        plots.read_hd3_table(CASES / path, range_name)
+
+
 def test_read_range_profile():
     bins, level = plots.read_range_profile(CASES / "range_profile.txt")
     assert bins.tolist() == [0, 666, 667, 668]
