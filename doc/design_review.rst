@@ -198,3 +198,78 @@ The channel model was built after the core was drawn. Running it against the ben
      - weakens a check
      - The floor is the mean of the bins within 64 of the targets, clear of them and of their IM3 products, as a radar's detector reads its reference cells.
      - ``tests/test_model.py`` (the floor keeps clear of the targets and stays near them); model bench.
+
+Review of the second plan
+-------------------------
+
+The second plan (a short range, power-down, a quieter channel and the whole channel drawn) was read against the specification and the netlists as built, with cases worked by hand from the kit's model cards. Its findings P1, P2, P3 and P5 concern power-down and are taken up with it. The short range brought P4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - P4
+     - A short range built from a trimmed network A beside an untrimmed 1 kΩ branch is -8 to +7 % off at the res corners and still passes a ±10 % row, and a slip that sticks one of B's trim gates off fails short_transimpedance at one corner at most.
+     - weakens a check
+     - Network B is a copy of A with its own four trim branches, gated by the long range's code and short_range through static gates in rfb, so one 27 °C trim serves both ranges. The row range_ratio holds Z_short / Z_long at 1 MHz within 0.500 ± 1.5 % at every corner and both temperature ends, from one run after one trim search. The planted fault range_gate_bit_slip (B's bit-1 gate reads gain_trim2, in the schematic and the layout alike) is aimed at it.
+     - range_ratio: 0.4993 to 0.5009 at every corner and both temperature ends, extracted core (the run of the README's Results). The faults check of ``signoff/tia.toml``: range_gate_bit_slip caught by range_ratio (0.5156 at ff_hot, 125 °C, two of six values outside, same run). The long range does not use B, so the slip moves the short range's Z by the ratio's 2.9 % there, to about 1.07 kΩ, inside short_transimpedance's ±10 %.
+
+Review of the signed-off channel
+--------------------------------
+
+The channel as signed off was read from its netlists, benches, tests and documents, from one clean-clone CI run, from every row at seven crossed corners on the extracted core, and from scratch decks. No circuit was changed by the review itself. V3 and V8 concern supply rejection and the reference filter, and stay open until power-down lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - V1
+     - The phase-margin measurement read 218.8° for a two-pole loop with its sign swapped, which passes every margin row.
+     - weakens a check
+     - ``measure.phase_margin`` refuses a loop whose phase at the lowest frequency lies outside -95° to +85°, the band of negative feedback with room for an integrator's lag. Broken at the OTA's outputs, the OTA's loop reads -179° at 100 Hz because the servo then closes a loop of the opposite sign through the feedback resistors (``doc/design_notes.md``, "OTA loop below the servo's corner"), so ota_loop is swept from 100 kHz. The other loops are swept from 100 Hz.
+     - ``tests/test_measure.py``: the swapped two-pole loop and a swapped integrator fail, the right-signed ones give their closed-form margins; every loop bench.
+   * - V2
+     - The noise bench printed 0 when 1 MHz was not a point of its sweep, and 0 passes the noise row.
+     - weakens a check
+     - The noise bench's post reads the spectrum that the deck writes and interpolates it at 1 MHz in log frequency and log density. A sweep that misses 1 MHz, a garbled file or a density that is not positive fails the run.
+     - ``tests/test_post.py`` and ``tests/test_measure.py``; noise (noise, short_noise).
+   * - V3
+     - At ss, 1.62 V, -40 °C the vref filter's PMOS capacitor is out of inversion and gives about 5 pF of its 19 pF.
+     - risks a row
+     - Open. The filter is changed with power-down, which also touches the servo's reference, and the psrr row comes with it.
+     - ``signoff/pending`` (psrr).
+   * - V4
+     - ``tests/test_model.py`` asserted the weak target's bin on a value it had set itself, and ``tests/test_plots.py`` skipped a missing input.
+     - weakens a check
+     - The model test checks the SNR that the profile gives at the weak target's bin, in both orders of the levels, and ``argbeat.plots draw`` fails on a missing named input, which the test asserts.
+     - The tests themselves.
+   * - V5
+     - The README did not open with its results, and gave no set-up and test commands near the top.
+     - minor
+     - The README opens with the IP, its block diagram and its results, then the two commands that set up and test it.
+     - README.
+   * - V6
+     - The three sweep tables named a commit with uncommitted changes, so no commit reproduced them.
+     - minor
+     - The three sweeps were run again in a clean checkout of commit 93cd124 and the datasheet's curves in one of ca338aa (both with the circuits, benches and layout of be5a4b9), and each table and picture names its run. The datasheet's figures come from runs in a clean checkout of be5a4b9, and it names them.
+     - ``doc/sweeps/``, ``doc/img/``, ``doc/datasheet.md``.
+   * - V7
+     - The leakage beat was judged only in the model.
+     - minor
+     - The ac bench prints z_2k_db, the transimpedance at 2 kHz against 1 MHz. The datasheet sets it beside the model's leakage figure.
+     - ac; ``tests/test_measure.py`` (a first-order high-pass of known level at 2 kHz).
+   * - V8
+     - Supply rejection was not measured. 1 V of ripple moved the differential output by 20 mV at 100 kHz at ss_cold (-32.0 dB).
+     - minor (no row)
+     - Open. The psrr bench and row come with power-down.
+     - ``signoff/pending`` (psrr).
