@@ -161,6 +161,8 @@ The first whole run with the short range drawn, `signoff run signoff/tia.toml` a
 
 Two changes brought it down, each timed on a 40 µs copy of that run's channel deck at tt, one thread: 192 s as it was, 110 s with KLU and 86 s with KLU and B's main switches as one device a side. The decks without .noise now take KLU (`benches/solver.inc`), which gave the same figures as the default solver in the ac bench at tt. B's main switches are drawn as 50 fingers of 10 µm a side in place of 100 of 5 µm, with the rfb block 5 µm taller for them, which keeps their 500 µm. `signoff run signoff/tia_core.toml` passed with them (DRC, LVS, both core rows and the layout's fault). The whole run at commit be5a4b9 then took 1617 s, 1504 s of it the rows, whose simulations added up to about 9,800 s on 8 cores. The three short-range channel runs came last, because signoff starts the runs in the order of the rows and the locked rows come first, so the project's transient rows now lead its own rows, and the trim-search test runs its three corners in one `signoff sim`.
 
+`.ci/run` on a clean clone of commit b920180 then took 2128 s on 8 cores: pytest 138 s, the channel's configuration 1725 s of rows and 156 s of faults, and the core's about 145 s. Every figure of both configurations equalled the run at be5a4b9 that the README and the datasheet quote. The rows alone took 221 s longer than at be5a4b9, with every run slower by about 15 %. The three short-range channel runs still started only once the last Monte Carlo sample had, 15.5 minutes in, and took 13 minutes. CI therefore stays over the 30 minutes it aims at, after two attempts (the solver and the switch's fingers, then the test and the order of the rows), and the overrun stands in `signoff/pending`.
+
 ## Drawing the short range
 
 Three things came up while drawing network B and the new OTA devices, each found by DRC or LVS of the block alone (scratch extraction and Netgen compare of the cell against its subcircuit, and KLayout's DRC deck) before `signoff run signoff/tia_core.toml`.
