@@ -138,6 +138,40 @@ proc rfb_column_x {network K} {
     return [dict get $rfb_column $network $K]
 }
 
+# Source and drain stripes of an nfet of nf fingers centred on (c, y): a
+# via1 on each stripe reach above or below y, even stripes up on m2 to the
+# track y_source, odd ones down to the track y_drain, which joins them and the
+# x positions already in drains. Returns the source positions.
+proc rfb_nfet_stripes {c y nf pitch reach y_source y_drain drains} {
+    set sources {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$c + ($i - $nf / 2.0) * $pitch}]
+        if {$i % 2 == 0} {
+            rfb_via1 $x [expr {$y + $reach}] v v
+            rfb_vwire m2 $x [expr {$y + $reach - 0.18}] $y_source 0.26
+            lappend sources $x
+        } else {
+            rfb_via1 $x [expr {$y - $reach}] v v
+            rfb_vwire m2 $x $y_drain [expr {$y - $reach + 0.18}] 0.26
+            lappend drains $x
+        }
+    }
+    rfb_track $y_drain $drains
+    return $sources
+}
+
+# Gate bars of an l = 0.15 nfet of nf > 1 fingers of width 2 half, whose
+# contacts alternate top and bottom: both bars tied at the inner end and
+# taken on m1 to the track y_gate.
+proc rfb_nfet_gates {c y nf half y_gate} {
+    set xs [expr {$c + $nf * 0.24 + 0.36}]
+    set first [expr {$c - ($nf - 1) * 0.24}]
+    rfb_paint m1 [expr {$first + 0.48 - 0.145}] [expr {$y + $half + 0.16}] [expr {$xs + 0.07}] [expr {$y + $half + 0.39}]
+    rfb_paint m1 [expr {$first - 0.145}] [expr {$y - $half - 0.39}] [expr {$xs + 0.07}] [expr {$y - $half - 0.16}]
+    rfb_vwire m1 $xs $y_gate [expr {$y + $half + 0.39}] 0.14
+    rfb_via1 $xs $y_gate
+}
+
 # One transmission gate of branch K at column c, its nfet gate on the track
 # gate_n and its pfet gate on gate_p.
 # Even stripes go to in (up or down to the in track), odd stripes to bK.
@@ -160,21 +194,7 @@ proc rfb_switch {name c K gate_n gate_p} {
 
     # nfet source and drain
     set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
-    set drains [list $c]
-    set sources {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$c + ($i - $nf / 2.0) * $pitch}]
-        if {$i % 2 == 0} {
-            rfb_via1 $x [expr {$yn + 0.45}] v v
-            rfb_vwire m2 $x [expr {$yn + 0.27}] $yin 0.26
-            lappend sources $x
-        } else {
-            rfb_via1 $x [expr {$yn - 0.45}] v v
-            rfb_vwire m2 $x $ybn [expr {$yn - 0.27}] 0.26
-            lappend drains $x
-        }
-    }
-    rfb_track $ybn $drains
+    set sources [rfb_nfet_stripes $c $yn $nf $pitch 0.45 $yin $ybn [list $c]]
 
     # nfet gate: the l = 0.15 fingers alternate their contacts top and
     # bottom, so both bars are tied by a strap that runs on down to the track.
@@ -184,12 +204,7 @@ proc rfb_switch {name c K gate_n gate_p} {
         # the unused top pad alone is below the m1 minimum area
         rfb_paint m1 [expr {$c - 0.145}] [expr {$yn + 0.91}] [expr {$c + 0.145}] [expr {$yn + 1.25}]
     } else {
-        set xs [expr {$c + $nf * 0.24 + 0.36}]
-        set first [expr {$c - ($nf - 1) * 0.24}]
-        rfb_paint m1 [expr {$first + 0.48 - 0.145}] [expr {$yn + 0.91}] [expr {$xs + 0.07}] [expr {$yn + 1.14}]
-        rfb_paint m1 [expr {$first - 0.145}] [expr {$yn - 1.14}] [expr {$xs + 0.07}] [expr {$yn - 0.91}]
-        rfb_vwire m1 $xs $yt [expr {$yn + 1.14}] 0.14
-        rfb_via1 $xs $yt
+        rfb_nfet_gates $c $yn $nf 0.75 $yt
     }
 
     # nfet ring to vss
@@ -248,28 +263,9 @@ proc rfb_main_switch {side} {
     rfb_place xmain_$side sky130_fd_pr__nfet_01v8_lvt $c $ys \
         w [expr {2 * $half}] l 0.15 nf $nf viagl 100
 
-    set sources {}
-    set drains [list [rfb_main_x [lindex [rfb_network_main B] 0]]]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$c + ($i - $nf / 2.0) * 0.48}]
-        if {$i % 2 == 0} {
-            rfb_via1 $x [expr {$ys + 2.0}] v v
-            rfb_vwire m2 $x [expr {$ys + 1.82}] $yin 0.26
-            lappend sources $x
-        } else {
-            rfb_via1 $x [expr {$ys - 2.0}] v v
-            rfb_vwire m2 $x $ymain [expr {$ys - 1.82}] 0.26
-            lappend drains $x
-        }
-    }
-    rfb_track $ymain $drains
-
-    set xs [expr {$c + $nf * 0.24 + 0.36}]
-    set first [expr {$c - ($nf - 1) * 0.24}]
-    rfb_paint m1 [expr {$first + 0.48 - 0.145}] [expr {$ys + $half + 0.16}] [expr {$xs + 0.07}] [expr {$ys + $half + 0.39}]
-    rfb_paint m1 [expr {$first - 0.145}] [expr {$ys - $half - 0.39}] [expr {$xs + 0.07}] [expr {$ys - $half - 0.16}]
-    rfb_vwire m1 $xs [rfb_get ron2] [expr {$ys + $half + 0.39}] 0.14
-    rfb_via1 $xs [rfb_get ron2]
+    set first_b [rfb_main_x [lindex [rfb_network_main B] 0]]
+    set sources [rfb_nfet_stripes $c $ys $nf 0.48 2.0 $yin $ymain [list $first_b]]
+    rfb_nfet_gates $c $ys $nf $half [rfb_get ron2]
 
     # ring up to the vss track
     set xr [expr {$c - $nf * 0.24 - 0.57}]
