@@ -78,11 +78,11 @@ def _point(match, parameter, needed):
     if parameter is None:
         value = None
         if changes:
-            raise SweepError(f"point {match[0].split(':')[0]!r} sets {', '.join(changes)}, "
+            raise SweepError(f"point {name!r} sets {', '.join(changes)}, "
                              f"which this sweep does not vary")
     else:
         if set(changes) != {parameter}:
-            raise SweepError(f"point {match[0].split(':')[0]!r} does not set {parameter} alone")
+            raise SweepError(f"point {name!r} does not set {parameter} alone")
         value = _number(changes[parameter])
         if value is None:
             raise SweepError(f"{parameter}={changes[parameter]} is not a number")
