@@ -146,24 +146,27 @@ def _sliding(time, values, frequency, starts, length):
     return amplitude, mean
 
 
-def range_switch(time, vdiff, tone_hz, tone_amp, edges, reference_periods=10,
-                 amplitude_tolerance=0.01, mean_tolerance_v=10e-3):
+def range_switch(time, vdiff, tone_hz, tone_amp, edges, ratios, reference_periods=10,
+                 amplitude_tolerance=0.01, mean_tolerance_v=10e-3, ratio_tolerance=0.05):
     """Settling time after each range edge, and the transimpedance it settles to.
 
-    Each edge's segment runs to the next edge or to the end of the record, and
-    its reference is the tone amplitude over the segment's last
-    reference_periods periods. Windows of one period slide from one period
-    before the edge, a sample at a time. A window is settled when its tone is
-    within amplitude_tolerance of the reference and its mean within
-    mean_tolerance_v of zero. The settling time runs from the edge to the end
-    of the last unsettled window, or to the end of the segment when a window
-    inside the reference span is still unsettled.
+    The record is cut into segments at the edges, and each segment's reference
+    is the tone amplitude over its last reference_periods periods. The
+    reference after an edge over the one before it must be that edge's entry
+    in ratios (new transimpedance over old) within ratio_tolerance, so a run
+    whose range never changes fails. Windows of one period slide from one
+    period before each edge, a sample at a time. A window is settled when its
+    tone is within amplitude_tolerance of the reference of the segment after
+    the edge and its mean within mean_tolerance_v of zero. The settling time
+    runs from the edge to the end of the last unsettled window, or to the end
+    of the segment when a window inside the reference span is still unsettled.
     """
     time = check_scale(time, vdiff)
     vdiff = np.asarray(vdiff, dtype=float)
     _positive(tone_hz, "tone frequency")
     _positive(tone_amp, "tone amplitude")
     period = 1.0 / tone_hz
+    span = reference_periods * period
     step = np.max(np.diff(time))
     # Fifty points a period keep the sliding DFT well inside the 1 % tolerance
     # even where a window does not end on a sample.
@@ -175,6 +178,11 @@ def range_switch(time, vdiff, tone_hz, tone_amp, edges, reference_periods=10,
         raise MeasureError("edges must be one or more finite times")
     if not np.all(np.diff(edges) > 0):
         raise MeasureError("edges must be given in rising order")
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.shape != edges.shape:
+        raise MeasureError(f"{edges.size} edges need as many ratios, not {ratios.size}")
+    for ratio in ratios:
+        _positive(ratio, "expected ratio")
     # a thousandth of a step absorbs the rounding of the printed times
     slack = 1e-3 * step
     if edges[0] - period < time[0] - slack or edges[-1] >= time[-1]:
@@ -182,37 +190,85 @@ def range_switch(time, vdiff, tone_hz, tone_amp, edges, reference_periods=10,
                            f"the first and must lie inside the record "
                            f"({time[0]:g} s to {time[-1]:g} s)")
 
-    figures = {}
-    settle = []
-    impedance = []
-    for number, (edge, end) in enumerate(zip(edges, np.append(edges[1:], time[-1])), 1):
-        reference_begin = end - reference_periods * period
-        if reference_begin < edge - slack:
-            raise MeasureError(f"edge {number} at {edge:g} s is followed by only "
-                               f"{(end - edge) / period:.1f} periods, need {reference_periods}")
-        reference = _sliding(time, vdiff, tone_hz, np.array([reference_begin]),
-                             reference_periods * period)[0][0]
+    # references, the first segment's included
+    bounds = np.concatenate(([time[0]], edges, [time[-1]]))
+    references = []
+    for number, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
+        where = f"after edge {number}" if number else "before edge 1"
+        if end - span < begin - slack:
+            raise MeasureError(f"the segment {where} holds only {(end - begin) / period:.1f} "
+                               f"periods, need {reference_periods}")
+        reference = _sliding(time, vdiff, tone_hz, np.array([end - span]), span)[0][0]
         if reference == 0:
-            raise MeasureError(f"no tone at {tone_hz:g} Hz after edge {number}")
+            raise MeasureError(f"no tone at {tone_hz:g} Hz {where}")
+        references.append(reference)
 
+    found = np.array(references[1:]) / np.array(references[:-1])
+    for number, (ratio, expected) in enumerate(zip(found, ratios), 1):
+        if abs(ratio - expected) > ratio_tolerance * expected:
+            raise MeasureError(f"edge {number} changes the tone by a ratio of {ratio:.4g}, "
+                               f"expected {expected:g} within {100 * ratio_tolerance:g} %")
+
+    settle = []
+    for edge, end, reference in zip(edges, bounds[2:], references[1:]):
         starts = time[(time >= edge - period - slack) & (time <= end - period + slack)]
         amplitude, mean = _sliding(time, vdiff, tone_hz, starts, period)
         settled = ((np.abs(amplitude - reference) <= amplitude_tolerance * reference)
                    & (np.abs(mean) <= mean_tolerance_v))
         if np.all(settled):
             seconds = 0.0
-        elif starts[~settled][-1] >= reference_begin - slack:
+        elif starts[~settled][-1] >= end - span - slack:
             seconds = end - edge
         else:
             seconds = starts[~settled][-1] + period - edge
         settle.append(seconds)
-        impedance.append(reference / tone_amp)
 
-    figures["settle_us"] = 1e6 * max(settle)
+    figures = {"settle_us": 1e6 * max(settle)}
     for number, seconds in enumerate(settle, 1):
         figures[f"settle_edge{number}_us"] = 1e6 * seconds
-    for number, ohm in enumerate(impedance, 1):
-        figures[f"z_edge{number}_kohm"] = ohm / 1e3
+    figures["z_before_kohm"] = references[0] / tone_amp / 1e3
+    for number, reference in enumerate(references[1:], 1):
+        figures[f"z_edge{number}_kohm"] = reference / tone_amp / 1e3
+    for number, ratio in enumerate(found, 1):
+        figures[f"ratio_edge{number}"] = ratio
+    return figures
+
+
+# Range ratio over trim codes
+
+def range_ratio(codes, z_long, z_short, searched, nominal):
+    """Short-range over long-range transimpedance at each trim code, and the worst.
+
+    The worst is the ratio farthest from nominal on either side. searched marks
+    the code that the trim search settled on with 1, and every other with 0.
+    """
+    codes = check_scale(codes, z_long, z_short, searched)
+    z_long = np.asarray(z_long, dtype=float)
+    z_short = np.asarray(z_short, dtype=float)
+    searched = np.asarray(searched, dtype=float)
+    _positive(nominal, "nominal ratio")
+    if not np.all((codes == np.round(codes)) & (codes >= 0) & (codes <= 15)):
+        raise MeasureError("codes must be whole numbers from 0 to 15")
+    if not (np.all(z_long > 0) and np.all(z_short > 0)):
+        raise MeasureError("transimpedance is not positive at every code")
+    if not np.all((searched == 0) | (searched == 1)):
+        raise MeasureError("the searched column must hold 0 or 1 on every row")
+    if np.count_nonzero(searched) != 1:
+        raise MeasureError(f"{np.count_nonzero(searched)} rows are marked searched, "
+                           f"expected exactly one")
+
+    ratios = z_short / z_long
+    worst = np.argmax(np.abs(ratios - nominal))
+    mark = np.argmax(searched)
+    figures = {
+        "ratio": ratios[worst],
+        "ratio_searched": ratios[mark],
+        "z_long_kohm": z_long[mark] / 1e3,
+        "z_short_kohm": z_short[mark] / 1e3,
+        "worst_code": codes[worst],
+    }
+    for code, ratio in zip(codes, ratios):
+        figures[f"ratio_code{code:.0f}"] = ratio
     return figures
 
 

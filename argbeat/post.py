@@ -90,7 +90,13 @@ def run_channel(args, folder):
 
 def run_range_switch(args, folder):
     data = read_table(folder, args.file, 2)
-    return measure.range_switch(data[:, 0], data[:, 1], args.tone_hz, args.tone_amp, args.edges)
+    return measure.range_switch(data[:, 0], data[:, 1], args.tone_hz, args.tone_amp, args.edges,
+                                args.ratios)
+
+
+def run_range_ratio(args, folder):
+    data = read_table(folder, args.file, 4)
+    return measure.range_ratio(data[:, 0], data[:, 1], data[:, 2], data[:, 3], args.nominal)
 
 
 def run_noise(args, folder):
@@ -156,11 +162,11 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
-def times(text):
+def numbers(text):
     try:
         return [float(word) for word in text.split(",")]
     except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a list of times with commas") from None
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers with commas") from None
 
 
 def build_parser():
@@ -180,10 +186,17 @@ def build_parser():
     switch.add_argument("--tone-hz", type=float, required=True)
     switch.add_argument("--tone-amp", type=float, required=True,
                         help="differential current amplitude of the tone, in A")
-    switch.add_argument("--edges", type=times, required=True,
+    switch.add_argument("--edges", type=numbers, required=True,
                         help="comma-separated times of the range changes, in s")
+    switch.add_argument("--ratios", type=numbers, required=True,
+                        help="comma-separated transimpedance ratios, new over old, one an edge")
     switch.add_argument("--file", default="range_switch.txt")
     switch.set_defaults(run=run_range_switch)
+
+    ratio = kinds.add_parser("range_ratio", help="short over long range at several trim codes")
+    ratio.add_argument("--nominal", type=float, required=True)
+    ratio.add_argument("--file", default="range_ratio.txt")
+    ratio.set_defaults(run=run_range_ratio)
 
     hd3 = kinds.add_parser("hd3", help="third harmonic of a sine output")
     hd3.add_argument("--f0", type=float, required=True)

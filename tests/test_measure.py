@@ -426,17 +426,18 @@ def test_noise_density_must_be_positive():
 
 TONE_HZ, PERIOD = 2e6, 0.5e-6
 LONG_V, SHORT_V = 0.2, 0.1
+RATIOS = [0.5, 2]
 
 
 def range_record(tau=(1.5e-6, 0.6e-6), offset=(0.0, 0.0), offset_tau=(1e-6, 1e-6),
-                 edges=(10e-6, 30e-6), step=5e-9, stop=50e-6):
+                 edges=(10e-6, 30e-6), step=5e-9, stop=50e-6, levels=(LONG_V, SHORT_V, LONG_V)):
     """Tone of 100 uA through 2 kOhm, then 1 kOhm after the first edge and
-    2 kOhm after the second, each relaxing to its new amplitude with its own
-    time constant, and a mean that decays from offset after each edge."""
+    2 kOhm after the second (levels in volts), each relaxing to its new
+    amplitude with its own time constant, and a mean that decays from offset
+    after each edge."""
     time = np.arange(0, stop + step / 2, step)
-    amplitude = np.full_like(time, LONG_V)
+    amplitude = np.full_like(time, levels[0])
     mean = np.zeros_like(time)
-    levels = [LONG_V, SHORT_V, LONG_V]
     bounds = list(edges) + [np.inf]
     for k, edge in enumerate(edges):
         inside = (time >= edge) & (time < bounds[k + 1])
@@ -451,24 +452,79 @@ def amplitude_time(tau, start_v, end_v):
 
 
 def test_range_switch_amplitude_settling_time():
-    figures = measure.range_switch(*range_record(), TONE_HZ, 100e-6, [10e-6, 30e-6])
-    assert list(figures) == ["settle_us", "settle_edge1_us", "settle_edge2_us",
-                             "z_edge1_kohm", "z_edge2_kohm"]
+    figures = measure.range_switch(*range_record(), TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
+    assert list(figures) == ["settle_us", "settle_edge1_us", "settle_edge2_us", "z_before_kohm",
+                             "z_edge1_kohm", "z_edge2_kohm", "ratio_edge1", "ratio_edge2"]
     to_short = amplitude_time(1.5e-6, LONG_V, SHORT_V)
     to_long = amplitude_time(0.6e-6, SHORT_V, LONG_V)
     # a window's amplitude averages one period, so it reads up to a period late
     assert to_short <= figures["settle_edge1_us"] * 1e-6 <= to_short + PERIOD
     assert to_long <= figures["settle_edge2_us"] * 1e-6 <= to_long + PERIOD
     assert figures["settle_us"] == figures["settle_edge1_us"]
+    assert figures["z_before_kohm"] == pytest.approx(2.0, rel=1e-3)
     assert figures["z_edge1_kohm"] == pytest.approx(1.0, rel=1e-3)
     assert figures["z_edge2_kohm"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["ratio_edge1"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["ratio_edge2"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_range_switch_reads_each_ratio():
+    # 2, 0.8 and 1.8 kOhm, so neither ratio is the other's inverse
+    record = range_record(levels=(0.2, 0.08, 0.18))
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6], [0.4, 2.25])
+    assert figures["z_before_kohm"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["z_edge1_kohm"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["z_edge2_kohm"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["ratio_edge1"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["ratio_edge2"] == pytest.approx(2.25, rel=1e-3)
+
+
+def test_range_switch_fails_a_range_that_never_changes():
+    record = range_record(levels=(LONG_V, LONG_V, LONG_V))
+    with pytest.raises(MeasureError, match=r"edge 1 .*ratio of 1, expected 0.5"):
+        measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
+
+
+def test_range_switch_fails_swapped_ratios():
+    with pytest.raises(MeasureError, match=r"edge 1 .*ratio of 0.5, expected 2"):
+        measure.range_switch(*range_record(), TONE_HZ, 100e-6, [10e-6, 30e-6], [2, 0.5])
+
+
+@pytest.mark.parametrize("factor", [0.952, 1.048])
+def test_range_switch_ratio_just_inside_the_tolerance(factor):
+    record = range_record(levels=(LONG_V, SHORT_V, factor * LONG_V))
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
+    assert figures["ratio_edge2"] == pytest.approx(2 * factor, rel=1e-4)
+
+
+@pytest.mark.parametrize("factor", [0.948, 1.052])
+def test_range_switch_ratio_just_outside_the_tolerance(factor):
+    record = range_record(levels=(LONG_V, SHORT_V, factor * LONG_V))
+    with pytest.raises(MeasureError, match="edge 2"):
+        measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
+
+
+def test_range_switch_needs_reference_periods_before_the_first_edge():
+    # eight periods before the first edge
+    record = range_record(edges=(4e-6, 30e-6))
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [4e-6, 30e-6], RATIOS,
+                                   reference_periods=8)
+    assert figures["z_before_kohm"] == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(MeasureError, match="before edge 1"):
+        measure.range_switch(*record, TONE_HZ, 100e-6, [4e-6, 30e-6], RATIOS)
+
+
+@pytest.mark.parametrize("ratios", [[0.5], [0.5, 2, 2], [0.5, 0], [0.5, np.nan]])
+def test_range_switch_rejects_ratios(ratios):
+    with pytest.raises(MeasureError):
+        measure.range_switch(*range_record(), TONE_HZ, 100e-6, [10e-6, 30e-6], ratios)
 
 
 def test_range_switch_catches_a_time_constant_twice_as_long():
     fast = measure.range_switch(*range_record(tau=(0.75e-6, 0.6e-6)), TONE_HZ, 100e-6,
-                                [10e-6, 30e-6])
+                                [10e-6, 30e-6], RATIOS)
     slow = measure.range_switch(*range_record(tau=(1.5e-6, 0.6e-6)), TONE_HZ, 100e-6,
-                                [10e-6, 30e-6])
+                                [10e-6, 30e-6], RATIOS)
     to_short = amplitude_time(0.75e-6, LONG_V, SHORT_V)
     assert to_short <= fast["settle_edge1_us"] * 1e-6 <= to_short + PERIOD
     assert slow["settle_edge1_us"] - fast["settle_edge1_us"] > 2.5
@@ -477,7 +533,7 @@ def test_range_switch_catches_a_time_constant_twice_as_long():
 def test_range_switch_mean_settling_time():
     # an instant switch, and 50 mV decaying to the 10 mV bound after the first edge
     record = range_record(tau=(1e-12, 1e-12), offset=(50e-3, 0.0), offset_tau=(2e-6, 1e-6))
-    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6])
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
     expected = 2e-6 * np.log(5)
     assert expected <= figures["settle_edge1_us"] * 1e-6 <= expected + PERIOD
     assert 0 < figures["settle_edge2_us"] <= 0.5
@@ -486,7 +542,7 @@ def test_range_switch_mean_settling_time():
 @pytest.mark.parametrize("slow_edge", [1, 2])
 def test_range_switch_takes_the_worse_edge(slow_edge):
     tau = (2e-6, 0.4e-6) if slow_edge == 1 else (0.4e-6, 2e-6)
-    figures = measure.range_switch(*range_record(tau=tau), TONE_HZ, 100e-6, [10e-6, 30e-6])
+    figures = measure.range_switch(*range_record(tau=tau), TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
     slow_time = amplitude_time(2e-6, *((LONG_V, SHORT_V) if slow_edge == 1 else (SHORT_V, LONG_V)))
     assert figures["settle_us"] == figures[f"settle_edge{slow_edge}_us"]
     assert figures[f"settle_edge{3 - slow_edge}_us"] < 2.5
@@ -496,7 +552,7 @@ def test_range_switch_takes_the_worse_edge(slow_edge):
 def test_range_switch_that_never_settles_reads_the_segment():
     # 20 mV left on the output until the second edge
     record = range_record(offset=(20e-3, 0.0), offset_tau=(1.0, 1e-6))
-    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6])
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
     assert figures["settle_edge1_us"] == pytest.approx(20.0, rel=1e-9)
     assert figures["settle_us"] == pytest.approx(20.0, rel=1e-9)
     to_long = amplitude_time(0.6e-6, SHORT_V, LONG_V)
@@ -505,7 +561,7 @@ def test_range_switch_that_never_settles_reads_the_segment():
 
 def test_range_switch_on_a_grid_that_misses_the_windows():
     record = range_record(step=7.3e-9)
-    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6])
+    figures = measure.range_switch(*record, TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
     to_short = amplitude_time(1.5e-6, LONG_V, SHORT_V)
     assert to_short <= figures["settle_edge1_us"] * 1e-6 <= to_short + PERIOD
 
@@ -515,9 +571,74 @@ def test_range_switch_on_a_grid_that_misses_the_windows():
 ])
 def test_range_switch_rejects_edges(edges):
     with pytest.raises(MeasureError):
-        measure.range_switch(*range_record(), TONE_HZ, 100e-6, edges)
+        measure.range_switch(*range_record(), TONE_HZ, 100e-6, edges, RATIOS[:len(edges)])
 
 
 def test_range_switch_rejects_a_coarse_record():
     with pytest.raises(MeasureError, match="coarse"):
-        measure.range_switch(*range_record(step=20e-9), TONE_HZ, 100e-6, [10e-6, 30e-6])
+        measure.range_switch(*range_record(step=20e-9), TONE_HZ, 100e-6, [10e-6, 30e-6], RATIOS)
+
+
+# Range ratio over trim codes
+
+RATIO_CODES = [0, 1, 2, 4, 8, 15]
+
+
+def ratio_table(ratios, searched_code=8, codes=RATIO_CODES):
+    z_long = 1800.0 + 40.0 * np.asarray(codes, dtype=float)
+    return (np.array(codes, dtype=float), z_long, np.asarray(ratios) * z_long,
+            np.array([code == searched_code for code in codes], dtype=float))
+
+
+def test_range_ratio_known_answer():
+    codes = [0, 1, 2, 4, 8, 14, 15]
+    ratios = [0.501, 0.499, 0.503, 0.498, 0.5, 0.4995, 0.502]
+    figures = measure.range_ratio(*ratio_table(ratios, 14, codes), 0.5)
+    assert list(figures) == ["ratio", "ratio_searched", "z_long_kohm", "z_short_kohm", "worst_code",
+                             *(f"ratio_code{code}" for code in codes)]
+    assert figures["ratio"] == pytest.approx(0.503, rel=1e-12)
+    assert figures["worst_code"] == 2
+    assert figures["ratio_searched"] == pytest.approx(0.4995, rel=1e-12)
+    assert figures["z_long_kohm"] == pytest.approx(2.36, rel=1e-12)
+    assert figures["z_short_kohm"] == pytest.approx(2.36 * 0.4995, rel=1e-12)
+    for code, ratio in zip(codes, ratios):
+        assert figures[f"ratio_code{code}"] == pytest.approx(ratio, rel=1e-12)
+
+
+# the worst above and below nominal, each with a smaller miss on the other side
+@pytest.mark.parametrize("ratios, worst_code, worst", [
+    ([0.506, 0.499, 0.5, 0.501, 0.5, 0.495], 0, 0.506),
+    ([0.495, 0.499, 0.5, 0.501, 0.5, 0.506], 15, 0.506),
+    ([0.494, 0.499, 0.5, 0.501, 0.5, 0.505], 0, 0.494),
+    ([0.505, 0.499, 0.5, 0.501, 0.5, 0.494], 15, 0.494),
+])
+def test_range_ratio_takes_the_farthest_from_nominal(ratios, worst_code, worst):
+    figures = measure.range_ratio(*ratio_table(ratios), 0.5)
+    assert figures["worst_code"] == worst_code
+    assert figures["ratio"] == pytest.approx(worst, rel=1e-12)
+    assert figures["ratio_searched"] == pytest.approx(0.5, rel=1e-12)
+
+
+def edited_table(column, row, value):
+    table = [np.copy(part) for part in ratio_table([0.5] * 6)]
+    table[column][row] = value
+    return table
+
+
+@pytest.mark.parametrize("table", [
+    edited_table(0, 2, 1),
+    edited_table(0, 5, 16),
+    edited_table(0, 0, -1),
+    edited_table(0, 1, 1.5),
+    edited_table(1, 3, 0),
+    edited_table(2, 3, -900),
+    edited_table(2, 3, np.inf),
+    edited_table(1, 3, np.nan),
+    edited_table(3, 4, 0),
+    edited_table(3, 0, 1),
+    edited_table(3, 4, 0.5),
+    edited_table(3, 4, 2),
+])
+def test_range_ratio_rejects(table):
+    with pytest.raises(MeasureError):
+        measure.range_ratio(*table, 0.5)

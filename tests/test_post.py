@@ -241,12 +241,19 @@ def range_switch_record(tau_short=1.5e-6, tau_long=0.6e-6):
     return time, amplitude * np.sin(2 * np.pi * 2e6 * time)
 
 
-RANGE_SWITCH = ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6",
-                "--edges", "10e-6,30e-6", "--file", "range_switch.txt"]
+def steady_record():
+    """The same tone through 2 kOhm from start to end, as if the range pin never moved."""
+    time = np.arange(10001) * 5e-9
+    return time, 0.2 * np.sin(2 * np.pi * 2e6 * time)
 
 
-def write_range_switch(folder, edit=None):
-    write_table(folder / "range_switch.txt", ["time", "vdiff"], *range_switch_record())
+SWITCH_OPTIONS = ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6"]
+RANGE_SWITCH = [*SWITCH_OPTIONS, "--edges", "10e-6,30e-6", "--ratios", "0.5,2",
+                "--file", "range_switch.txt"]
+
+
+def write_range_switch(folder, edit=None, record=range_switch_record):
+    write_table(folder / "range_switch.txt", ["time", "vdiff"], *record())
     if edit:
         lines = (folder / "range_switch.txt").read_text().splitlines()
         (folder / "range_switch.txt").write_text("\n".join(edit(lines)) + "\n")
@@ -255,15 +262,64 @@ def write_range_switch(folder, edit=None):
 def test_range_switch_command(tmp_path):
     write_range_switch(tmp_path)
     values = figures(run_post(tmp_path, *RANGE_SWITCH))
-    assert list(values) == ["settle_us", "settle_edge1_us", "settle_edge2_us",
-                            "z_edge1_kohm", "z_edge2_kohm"]
+    assert list(values) == ["settle_us", "settle_edge1_us", "settle_edge2_us", "z_before_kohm",
+                            "z_edge1_kohm", "z_edge2_kohm", "ratio_edge1", "ratio_edge2"]
     to_short = 1.5 * np.log(0.1 / 0.001)
     to_long = 0.6 * np.log(0.1 / 0.002)
     assert to_short <= values["settle_edge1_us"] <= to_short + 0.5
     assert to_long <= values["settle_edge2_us"] <= to_long + 0.5
     assert values["settle_us"] == values["settle_edge1_us"]
+    assert values["z_before_kohm"] == pytest.approx(2.0, rel=1e-3)
     assert values["z_edge1_kohm"] == pytest.approx(1.0, rel=1e-3)
     assert values["z_edge2_kohm"] == pytest.approx(2.0, rel=1e-3)
+    assert values["ratio_edge1"] == pytest.approx(0.5, rel=1e-3)
+    assert values["ratio_edge2"] == pytest.approx(2.0, rel=1e-3)
+
+
+def write_range_ratio(folder, rows, header="code z_long z_short searched"):
+    lines = [header] + [" ".join(str(value) for value in row) for row in rows]
+    (folder / "range_ratio.txt").write_text("\n".join(lines) + "\n")
+
+
+# ratios 0.501, 0.499, 0.497, 0.5, 0.5012 and 0.5025, searched code 8
+RATIO_ROWS = [
+    (0, 1800, 901.8, 0),
+    (1, 1850, 923.15, 0),
+    (2, 1900, 944.3, 0),
+    (4, 2000, 1000, 0),
+    (8, 2100, 1052.52, 1),
+    (15, 2300, 1155.75, 0),
+]
+RANGE_RATIO = ["range_ratio", "--nominal", "0.5"]
+
+
+def test_range_ratio_command(tmp_path):
+    write_range_ratio(tmp_path, RATIO_ROWS)
+    values = figures(run_post(tmp_path, *RANGE_RATIO))
+    assert list(values) == ["ratio", "ratio_searched", "z_long_kohm", "z_short_kohm", "worst_code",
+                            "ratio_code0", "ratio_code1", "ratio_code2", "ratio_code4",
+                            "ratio_code8", "ratio_code15"]
+    assert values["ratio"] == pytest.approx(0.497, rel=1e-6)
+    assert values["worst_code"] == 2
+    assert values["ratio_searched"] == pytest.approx(0.5012, rel=1e-6)
+    assert values["z_long_kohm"] == pytest.approx(2.1, rel=1e-6)
+    assert values["z_short_kohm"] == pytest.approx(1.05252, rel=1e-6)
+    for row, ratio in zip(RATIO_ROWS, [0.501, 0.499, 0.497, 0.5, 0.5012, 0.5025]):
+        assert values[f"ratio_code{row[0]}"] == pytest.approx(ratio, rel=1e-6)
+
+
+def test_range_ratio_worst_can_be_the_searched_code(tmp_path):
+    rows = [row if row[0] != 8 else (8, 2100, 1065.75, 1) for row in RATIO_ROWS]
+    write_range_ratio(tmp_path, rows)
+    values = figures(run_post(tmp_path, *RANGE_RATIO, "--file", "range_ratio.txt"))
+    assert values["worst_code"] == 8
+    assert values["ratio"] == values["ratio_searched"] == pytest.approx(0.5075, rel=1e-6)
+
+
+def edit_ratio_rows(number, row):
+    rows = list(RATIO_ROWS)
+    rows[number] = row
+    return lambda folder: write_range_ratio(folder, rows)
 
 
 # Failures: a reason on stderr, a non-zero exit and no figure
@@ -369,17 +425,47 @@ FAILURES = {
     "range_switch short row": (RANGE_SWITCH, lambda folder: write_range_switch(
         folder, replace_line(3000, " 1.4995e-05"))),
     "range_switch edge past the end": (
-        ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6", "--edges", "10e-6,60e-6"],
-        write_range_switch),
+        [*SWITCH_OPTIONS, "--edges", "10e-6,60e-6", "--ratios", "0.5,2"], write_range_switch),
     "range_switch edge before the start": (
-        ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6", "--edges=-1e-6,30e-6"],
-        write_range_switch),
+        [*SWITCH_OPTIONS, "--edges=-1e-6,30e-6", "--ratios", "0.5,2"], write_range_switch),
     "range_switch edges not a list": (
-        ["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6", "--edges", "10e-6;30e-6"],
-        write_range_switch),
-    "range_switch no edges": (["range_switch", "--tone-hz", "2e6", "--tone-amp", "100e-6"],
-                              write_range_switch),
+        [*SWITCH_OPTIONS, "--edges", "10e-6;30e-6", "--ratios", "0.5,2"], write_range_switch),
+    "range_switch no edges": ([*SWITCH_OPTIONS, "--ratios", "0.5,2"], write_range_switch),
+    "range_switch no ratios": ([*SWITCH_OPTIONS, "--edges", "10e-6,30e-6"], write_range_switch),
+    "range_switch one ratio": ([*SWITCH_OPTIONS, "--edges", "10e-6,30e-6", "--ratios", "0.5"],
+                               write_range_switch),
+    "range_switch three ratios": (
+        [*SWITCH_OPTIONS, "--edges", "10e-6,30e-6", "--ratios", "0.5,2,2"], write_range_switch),
+    "range_switch ratios swapped": (
+        [*SWITCH_OPTIONS, "--edges", "10e-6,30e-6", "--ratios", "2,0.5"], write_range_switch),
+    "range_switch range never changes": (RANGE_SWITCH, lambda folder: write_range_switch(
+        folder, record=steady_record)),
+    "range_switch short first segment": (
+        [*SWITCH_OPTIONS, "--edges", "4e-6,30e-6", "--ratios", "0.5,2"], write_range_switch),
+    "range_ratio missing": (RANGE_RATIO, lambda folder: None),
+    "range_ratio no nominal": (["range_ratio"], lambda folder: write_range_ratio(folder, RATIO_ROWS)),
+    "range_ratio word": (RANGE_RATIO, edit_ratio_rows(2, (2, 1900, "high", 0))),
+    "range_ratio missing column": (RANGE_RATIO, edit_ratio_rows(2, (2, 1900, 0))),
+    "range_ratio three columns": (RANGE_RATIO, lambda folder: write_range_ratio(
+        folder, [row[:3] for row in RATIO_ROWS], header="code z_long z_short")),
+    "range_ratio code repeats": (RANGE_RATIO, edit_ratio_rows(2, (1, 1900, 944.3, 0))),
+    "range_ratio codes fall": (RANGE_RATIO, lambda folder: write_range_ratio(folder, RATIO_ROWS[::-1])),
+    "range_ratio code 16": (RANGE_RATIO, edit_ratio_rows(5, (16, 2300, 1155.75, 0))),
+    "range_ratio code -1": (RANGE_RATIO, edit_ratio_rows(0, (-1, 1800, 901.8, 0))),
+    "range_ratio code 2.5": (RANGE_RATIO, edit_ratio_rows(2, (2.5, 1900, 944.3, 0))),
+    "range_ratio zero z": (RANGE_RATIO, edit_ratio_rows(2, (2, 0, 944.3, 0))),
+    "range_ratio negative z": (RANGE_RATIO, edit_ratio_rows(2, (2, 1900, -944.3, 0))),
+    "range_ratio infinite z": (RANGE_RATIO, edit_ratio_rows(2, (2, "inf", 944.3, 0))),
+    "range_ratio nan z": (RANGE_RATIO, edit_ratio_rows(2, (2, 1900, "nan", 0))),
+    "range_ratio none searched": (RANGE_RATIO, edit_ratio_rows(4, (8, 2100, 1052.52, 0))),
+    "range_ratio two searched": (RANGE_RATIO, edit_ratio_rows(2, (2, 1900, 944.3, 1))),
+    "range_ratio searched 2": (RANGE_RATIO, edit_ratio_rows(4, (8, 2100, 1052.52, 2))),
 }
+
+
+# argparse exits with 2, a MeasureError with 1
+USAGE_ERRORS = {"channel no options", "range_switch edges not a list", "range_switch no edges",
+                "range_switch no ratios", "range_ratio no nominal"}
 
 
 @pytest.mark.parametrize("case", FAILURES)
@@ -387,6 +473,6 @@ def test_failure_prints_no_figure(tmp_path, case):
     args, prepare = FAILURES[case]
     prepare(tmp_path)
     result = run_post(tmp_path, *args)
-    assert result.returncode != 0
+    assert result.returncode == (2 if case in USAGE_ERRORS else 1)
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
