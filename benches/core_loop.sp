@@ -2,6 +2,7 @@
 .include ../ip/tia_core.spice
 .include ports.inc
 .include solver.inc
+.include nodeset_core.inc
 vsup vdd 0 {vdd}
 iin inn inp dc 0 ac 0
 xcore vdd 0 inp inn outp outn drive_p drive_n vcm ib_ota ib_cmfb gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia_core

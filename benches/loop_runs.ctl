@@ -6,11 +6,8 @@
 set wr_singlescale
 set wr_vecnames
 foreach trim_code 0 15
-  let bit = $trim_code / 15
-  alter @etrim0[gain] = $&bit
-  alter @etrim1[gain] = $&bit
-  alter @etrim2[gain] = $&bit
-  alter @etrim3[gain] = $&bit
+  set trim_set = $trim_code
+  .include set_code.ctl
   alter @ixp[acmag] = 0
   alter @ixn[acmag] = 0
   alter @vxp[acmag] = 1

@@ -1,9 +1,9 @@
 * bench ports of the core: vcm, trim bits, range, mixer model and ADC load
 * vcm from the ADC and the trim bits as CMOS levels, each through its source
-* impedance. With power_up = 1 (the startup bench) they ramp with the supply
-* over 10 us.
-.param power_up=0
-vvcm vcm_source 0 dc {vdd/2} pwl(0 {vdd/2*(1-power_up)} 10u {vdd/2})
+* impedance. The sources are plain dc, because a constant pwl still leaves a
+* breakpoint, after which ngspice kept backward Euler at the step ceiling
+* for the rest of a transient. The startup bench gives them its ramps.
+vvcm vcm_source 0 dc {vdd/2}
 rvcm vcm_source vcm 1k
 * The bits follow vdd so that they ramp with it; the trim search sets the gains.
 etrim0 trim0_source 0 vdd 0 0
@@ -17,10 +17,10 @@ rtrim3 trim3_source gain_trim3 1k
 
 * Range select, low (2.0 kOhm) unless the deck sets short_range = 1. The trim
 * search sets the long range with the dc value and then restores it, and the
-* range_switch bench replaces the pwl with its own edges.
+* range_switch bench gives it a pwl of its own edges.
 .param short_range=0
 .csparam range_set={short_range}
-vrange range_source 0 dc {vdd*short_range} pwl(0 {vdd*short_range*(1-power_up)} 10u {vdd*short_range})
+vrange range_source 0 dc {vdd*short_range}
 rrange range_source short_range 1k
 
 * mixer: 2 kOhm differential, 1 pF a side; its own noise is excluded
@@ -30,7 +30,3 @@ cmixer_n inn 0 1p
 
 * ADC load
 cadc outp outn 2p
-
-* the trim search reads the corner's temperature here
-btemp tsense 0 v=temper
-rtemp tsense 0 1meg

@@ -1,6 +1,7 @@
 * power: idle supply current, averaged over a transient once settled
 .include ../ip/tia.spice
 .include harness.inc
+.include nodeset.inc
 .include solver.inc
 xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 {vdd}

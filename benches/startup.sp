@@ -2,7 +2,6 @@
 .include ../ip/tia.spice
 .include harness.inc
 .include solver.inc
-.param power_up=1
 xdut vdd 0 inp inn outp outn vcm ibias gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iin inn inp dc 0 ac 1
@@ -10,6 +9,14 @@ ileak inn inp dc 0 pwl(0 0 10u 50u)
 
 .control
 .include trim_search.ctl
+
+* vcm, the range and the reference ramp with the supply, and the trim bits
+* follow it
+let vcm_level = @vvcm[dc]
+let range_level = @vrange[dc]
+alter @vvcm[pwl] = [ 0 0 10u $&vcm_level ]
+alter @vrange[pwl] = [ 0 0 10u $&range_level ]
+alter @iref[pwl] = [ 0 0 10u 10u ]
 save outp outn vcm
 tran 100n 400u 0 100n uic
 * settled once the output common mode is within 50 mV of vcm and the

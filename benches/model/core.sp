@@ -1,5 +1,6 @@
 * model block: the core and its bias without the servo, mixer in, ADC load out
 .include ../harness.inc
+.include ../nodeset_core.inc
 xcore vdd 0 inp inn outp outn outp outn vcm ib_ota ib_cmfb gain_trim0 gain_trim1 gain_trim2 gain_trim3 short_range tia_core
 xbias vdd 0 ibias ib_ota ib_cmfb ib_servo bias
 * the servo's 10 uA branch, ending near its diode's voltage
