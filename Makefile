@@ -58,7 +58,7 @@ plots: layout-png
 	$(PYTHON) -m argbeat.plots stamp $(PLOT_RUNS)
 	$(call plot_sim,ac,--corner $(PLOT_CORNERS))
 	$(call plot_sim,noise,--corner $(PLOT_CORNERS))
-	$(call plot_sim,channel,--corner tt)
+	$(call plot_sim,leakage_step,--corner tt)
 	$(call plot_sim,offset_mc,--corner ss_cold --samples 100)
 	$(call plot_sim,model,--corner tt)
 	$(PYTHON) -m argbeat.plots draw --runs $(PLOT_RUNS) --out doc/img --hd3-table $(HD3_TABLE) --range-profile $(RANGE_PROFILE)

@@ -194,9 +194,9 @@ def read_noise(folder):
     return data[:, 0], data[:, 1]
 
 
-def read_channel(folder):
+def read_leakage_step(folder):
     try:
-        time, vdiff, _ = post.read_channel(str(folder), "channel.txt")
+        time, vdiff, _ = post.read_channel(str(folder), "leakage_step.txt")
     except MeasureError as error:
         raise PlotError(str(error)) from None
     return time, vdiff
@@ -466,8 +466,8 @@ def draw(runs, out, hd3_table=None, range_profile=None):
         curves, caption(stamp, [curve[0] for curve in curves], "Mixer noise excluded."),
         out / "input_noise.png"))
 
-    run = describe_run(run_folder(runs, "channel", "tt"), "tt")
-    time, vdiff = read_channel(run.folder)
+    run = describe_run(run_folder(runs, "leakage_step", "tt"), "tt")
+    time, vdiff = read_leakage_step(run.folder)
     middle, mean = period_means(time, vdiff, CHANNEL_TONE_HZ)
     written.append(plot_leakage_step(
         middle, mean, caption(stamp, [run], "2 MHz, 100 µA beat tone averaged out."),

@@ -260,7 +260,7 @@ SWEEPS = {
         "HD3 against output swing", "hd3", "swing_vpp", ("hd3_dbc", "out_vpp"),
         "The hd3 bench scales its 1 MHz input in an ac run to each differential output swing, "
         "with 50 µA of leakage nulled by the servo, and takes the third harmonic over the last "
-        "5 µs of a 20 µs transient, in the long range (2.0 kΩ) and the short range (1.0 kΩ). The "
+        "5 µs of an 8 µs transient, in the long range (2.0 kΩ) and the short range (1.0 kΩ). The "
         "specification's limit is -50 dBc at 0.8 Vpp (stretch -60 dBc)."),
     "codes": Sweep(
         "Transimpedance at each gain trim code", "codes", None,
@@ -271,9 +271,9 @@ SWEEPS = {
     "leak": Sweep(
         "Leakage residual against leakage", "channel", "leakage_ua",
         ("residual_mv", "servo_vint_end", "z_kohm", "error_pct"),
-        "The channel bench steps the differential leakage on at 5 µs with the 2 MHz, 100 µA beat tone "
-        "running, and takes the output's mean over whole tone periods from 300 µs to 320 µs as the "
-        "residual, in the long range (2.0 kΩ) and the short range (1.0 kΩ). The channel error is the "
+        "The channel bench holds the differential leakage from its operating point on, runs the "
+        "2 MHz, 100 µA beat tone, and takes the output's mean over whole tone periods from 1.5 µs to "
+        "6.5 µs as the residual, in the long range (2.0 kΩ) and the short range (1.0 kΩ). The channel error is the "
         "figure of the function rows (at most 10 %), the larger of the gain error against the range's "
         "transimpedance and the residual against 100 mV."),
 }

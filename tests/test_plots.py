@@ -24,11 +24,11 @@ def leakage_record(step_v=0.1, tau_s=30e-6):
     return time, settle + 0.2 * np.sin(2 * np.pi * 2e6 * time + 0.3)
 
 
-def write_channel(folder, time, vdiff, short_range=None):
+def write_leakage_step(folder, time, vdiff, short_range=None):
     short_range = np.zeros_like(time) if short_range is None else short_range
     lines = [" time vdiff short_range"] + [f" {t:.10e} {v:.10e} {r:.10e}"
                                            for t, v, r in zip(time, vdiff, short_range)]
-    (folder / "channel.txt").write_text("\n".join(lines) + "\n")
+    (folder / "leakage_step.txt").write_text("\n".join(lines) + "\n")
 
 
 def make_runs(root, samples=(-1.5, 2.25, 0.5)):
@@ -38,9 +38,9 @@ def make_runs(root, samples=(-1.5, 2.25, 0.5)):
     for corner in plots.AC_CORNERS:
         shutil.copytree(RUN, plots.run_folder(root, "ac", corner))
         shutil.copytree(RUN, plots.run_folder(root, "noise", corner, plots.NOISE_TEMP))
-    channel = plots.run_folder(root, "channel", "tt")
-    shutil.copytree(RUN, channel)
-    write_channel(channel, *leakage_record())
+    step = plots.run_folder(root, "leakage_step", "tt")
+    shutil.copytree(RUN, step)
+    write_leakage_step(step, *leakage_record())
     for number, offset in enumerate(samples, 1):
         folder = root / "offset_mc/spec/offset_mc" / f"ss_cold_sample_{number}"
         shutil.copytree(RUN, folder)
@@ -133,28 +133,28 @@ def test_read_noise():
     assert density[1] == pytest.approx(8.93e-12, abs=0)
 
 
-def test_read_channel_in_either_range(tmp_path):
+def test_read_leakage_step_in_either_range(tmp_path):
     time, vdiff = leakage_record()
     for flag in (0, 1):
-        write_channel(tmp_path, time, vdiff, np.full_like(time, flag))
-        read_time, read_vdiff = plots.read_channel(tmp_path)
+        write_leakage_step(tmp_path, time, vdiff, np.full_like(time, flag))
+        read_time, read_vdiff = plots.read_leakage_step(tmp_path)
         assert np.allclose(read_time, time, rtol=1e-9, atol=0)
         assert np.allclose(read_vdiff, vdiff, rtol=1e-9, atol=1e-15)
 
 
-def test_read_channel_rejects_a_mixed_range(tmp_path):
+def test_read_leakage_step_rejects_a_mixed_range(tmp_path):
     time, vdiff = leakage_record()
-    write_channel(tmp_path, time, vdiff, np.where(time < 100e-6, 0.0, 1.0))
+    write_leakage_step(tmp_path, time, vdiff, np.where(time < 100e-6, 0.0, 1.0))
     with pytest.raises(PlotError, match="short_range"):
-        plots.read_channel(tmp_path)
+        plots.read_leakage_step(tmp_path)
 
 
-def test_read_channel_rejects_two_columns(tmp_path):
+def test_read_leakage_step_rejects_two_columns(tmp_path):
     time, vdiff = leakage_record()
     lines = [" time vdiff"] + [f" {t:.10e} {v:.10e}" for t, v in zip(time, vdiff)]
-    (tmp_path / "channel.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "leakage_step.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(PlotError, match="header has 2 columns"):
-        plots.read_channel(tmp_path)
+        plots.read_leakage_step(tmp_path)
 
 
 def test_read_offset():
@@ -307,7 +307,7 @@ def test_draw_fails_on_a_profile_outside_a_run(tmp_path):
 @pytest.mark.parametrize("file", [
     "ac/spec/ac/ff_hot/ac.txt",
     "noise/spec/noise/tt_temp_125/noise.txt",
-    "channel/spec/channel/tt/channel.txt",
+    "leakage_step/spec/leakage_step/tt/leakage_step.txt",
     "offset_mc/spec/offset_mc/ss_cold_sample_2/run.log",
 ])
 def test_main_fails_on_a_damaged_run(tmp_path, capsys, damage, file):
