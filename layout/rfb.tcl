@@ -6,26 +6,39 @@ set rfb_mirror 1
 
 # Row and track heights (um)
 set rfb_y [dict create \
-    vss_rail {0 1.6} vdd_rail {103.0 104.6} pad 0.8 top_pad 103.8 \
-    c1_n 2.2 c1_p 2.9 c2_n 3.6 c2_p 4.3 main 10.1 \
-    ma_n 15.7 ma_p 16.4 mb_n 17.1 mb_p 17.8 in_stack 15.7 \
+    vss_rail {0 1.6} vdd_rail {103.0 104.6} pad 0.8 top_pad 103.8 main 10.1 \
+    trim_hop {2.1 17.85} \
     1bo_n 18.5 1bo_p 19.2 1bt_n 19.9 1bt_p 20.6 \
     trim1 28.7 \
     1a1 36.9 1a2 37.6 1a3 38.3 1a4 39.0 1a5 39.7 1a6 40.4 1a7 41.1 \
     2bo_n 41.8 2bo_p 42.5 2bt_n 43.2 2bt_p 43.9 \
     trim2 52.0 \
     2a1 60.2 2a2 60.9 2a3 61.6 2a4 62.3 2a5 63.0 2a6 63.7 2a7 64.4 \
-    ron2 65.1 main_n 65.8 main_switch 71.9 in2 78.0 \
+    ron2 65.1 main_switch 71.9 \
     vss 78.9 ron 79.6 t0 80.3 t1 81.0 t2 81.7 t3 82.4 \
     o0 83.1 o1 83.8 o2 84.5 o3 85.2 bn 85.9 \
     nmos 88.1 in 90.4 gap 90.6 pmos 93.6 bp 96.7 \
     tb0 97.4 tb1 98.1 tb2 98.8 tb3 99.5 f0 100.2 f1 100.9 f2 101.6 f3 102.3]
 
+# Lanes (y ranges, um) of the main row's links, each on m3 and m4. Lanes
+# b1 to b4 take the links between bottom heads and t1 to t4 those between
+# top heads, the two sides sharing b1 to b4 and each having two of t1 to t4.
+# out joins the last segments to the out column, and land is where the in
+# and main straps come down onto their first segments.
+# Every lane lies below or above the segments' bodies (y 7.97 to 12.23),
+# because metal over some segments and not others would upset the matching
+# of A and B. t1, t2 and out stay below land, whose straps they would cross.
+set rfb_lane [dict create \
+    b1 {0.4 2.85} b2 {3.15 4.05} b3 {4.35 5.6} b4 {5.9 7.9} \
+    t1 {12.3 13.4} t2 {13.7 14.8} t3 {15.1 16.05} t4 {16.35 17.35} \
+    out {12.3 14.8} land {15.2 18.0}]
+
 # Half width of the block, x of the outer vss straps and of the main row's
-# ring contacts
+# ring contacts, half width of a main segment's body
 set rfb_half 59.3
 set rfb_vss_x 58.6
 set rfb_ring_x 56.215
+set rfb_body_half 2.865
 
 # Switch columns of side n (K = 0 to 3). A sits next to the gates, B beyond
 # the in strap.
@@ -248,30 +261,54 @@ proc rfb_switch {name c K gate_n gate_p} {
     return $sources
 }
 
-# Main switch of network B: one nfet of 50 fingers of 10 um, sources up to
-# the in2 track, drains down to main_n, gate bars tied at the inner end and
-# taken down to the range_on track.
+# x range of the main switch's source and drain plates
+proc rfb_main_switch_span {} {
+    global rfb_main_switch_x rfb_main_switch_nf
+    set half [expr {$rfb_main_switch_nf * 0.24 + 0.135}]
+    return [list [expr {$rfb_main_switch_x - $half}] [expr {$rfb_main_switch_x + $half}]]
+}
+
+# Main switch of network B: one nfet of 50 fingers of 10 um. Each source
+# stripe takes a column of via1 up to an m2 plate over the upper half of the
+# device, each drain stripe one to a plate over the lower half. The gate bars
+# are tied at the inner end and taken down to the range_on track. Returns the
+# y ranges of the source and drain plates.
 proc rfb_main_switch {side} {
     global rfb_main_switch_x rfb_main_switch_nf
     set nf $rfb_main_switch_nf
     set half 5.0
     set c $rfb_main_switch_x
     set ys [rfb_get main_switch]
-    set yin [rfb_get in2]
-    set ymain [rfb_get main_n]
+    set top [expr {$ys + $half}]
+    set bottom [expr {$ys - $half}]
 
     rfb_place xmain_$side sky130_fd_pr__nfet_01v8_lvt $c $ys \
         w [expr {2 * $half}] l 0.15 nf $nf viagl 100
 
-    set first_b [rfb_main_x [lindex [rfb_network_main B] 0]]
-    set sources [rfb_nfet_stripes $c $ys $nf 0.48 2.0 $yin $ymain [list $first_b]]
+    # via1 columns, sources on even stripes
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$c + ($i - $nf / 2.0) * 0.48}]
+        if {$i % 2 == 0} {
+            rfb_paint via1 [expr {$x - 0.13}] [expr {$ys + 0.4}] [expr {$x + 0.13}] [expr {$top - 0.1}]
+        } else {
+            rfb_paint via1 [expr {$x - 0.13}] [expr {$bottom + 0.1}] [expr {$x + 0.13}] [expr {$ys - 0.4}]
+        }
+    }
+
+    # plates
+    lassign [rfb_main_switch_span] x1 x2
+    set source [list [expr {$ys + 0.2}] [expr {$top + 0.05}]]
+    set drain [list [expr {$bottom - 0.05}] [expr {$ys - 0.2}]]
+    rfb_paint m2 $x1 [lindex $source 0] $x2 [lindex $source 1]
+    rfb_paint m2 $x1 [lindex $drain 0] $x2 [lindex $drain 1]
+
     rfb_nfet_gates $c $ys $nf $half [rfb_get ron2]
 
     # ring up to the vss track
     set xr [expr {$c - $nf * 0.24 - 0.57}]
-    rfb_vwire m1 $xr [expr {$ys + $half + 0.5}] [rfb_get vss] 0.23
+    rfb_vwire m1 $xr [expr {$top + 0.5}] [rfb_get vss] 0.23
     rfb_via1 $xr [rfb_get vss]
-    return $sources
+    return [list $source $drain]
 }
 
 proc rfb_network_main {network} {
@@ -279,34 +316,100 @@ proc rfb_network_main {network} {
     return [dict get $rfb_main $network]
 }
 
-# Main row of one side: each network's four segments in series, bottom,
-# top and bottom links, the first segment's top head left for in or
-# main_n and the last one's for out.
-proc rfb_main_chain {tracks} {
+proc rfb_lane_y {lane} {
+    global rfb_lane
+    return [dict get $rfb_lane $lane]
+}
+
+# y range of the m1 pad on the main row's top or bottom heads
+proc rfb_head_y {head} {
     set ym [rfb_get main]
-    set top_head [expr {$ym + 4.0}]
-    set bottom_head [expr {$ym - 4.0}]
+    if {$head eq "top"} {
+        return [list [expr {$ym + 2.105}] [expr {$ym + 4.15}]]
+    }
+    return [list [expr {$ym - 4.15}] [expr {$ym - 2.105}]]
+}
+
+# x range of the m2 riser on segment i. The two segments next to the axis
+# keep clear of the gain_trim straps of bits 1 and 2, which cross the row
+# there on m2.
+proc rfb_riser_x {i} {
+    set x [rfb_main_x $i]
+    set x1 [expr {$x - 2.7}]
+    set x2 [expr {$x + 2.7}]
+    if {$x > 0 && $x1 < 2.9} {
+        set x1 2.9
+    } elseif {$x < 0 && $x2 > -2.9} {
+        set x2 -2.9
+    }
+    return [list $x1 $x2]
+}
+
+# m3 and m4 of a lane. The m4 keeps 2.2 um off the axis, because the core's
+# cmc riser crosses the block there on m4, so an m4 piece that runs on past
+# its riser to the axis gets a via3 array at that end.
+proc rfb_lane_wire {x1 x2 y1 y2} {
+    rfb_paint m3 $x1 $y1 $x2 $y2
+    set v1 [expr {$y1 + 0.05}]
+    set v2 [expr {$y2 - 0.05}]
+    if {$x1 < -2.2} {
+        set end [expr {min($x2, -2.2)}]
+        rfb_paint m4 $x1 $y1 $end $y2
+        if {$x2 > -2.2 && $end - $x1 > 6.0} {
+            rfb_paint via3 -3.7 $v1 -2.25 $v2
+        }
+    }
+    if {$x2 > 2.2} {
+        set end [expr {max($x1, 2.2)}]
+        rfb_paint m4 $end $y1 $x2 $y2
+        if {$x1 < 2.2 && $x2 - $end > 6.0} {
+            rfb_paint via3 2.25 $v1 3.7 $v2
+        }
+    }
+}
+
+# Head of segment i onto a lane or strap that spans x1 to x2 over the y
+# range lane_y: a via1 array on the head's pad, an m2 riser from the pad to
+# the lane and via2 and via3 arrays where the two meet. Where the lane
+# overlaps the pad the arrays are stacked.
+proc rfb_head {i head lane_y x1 x2} {
+    lassign [rfb_head_y $head] p1 p2
+    lassign $lane_y l1 l2
+    lassign [rfb_riser_x $i] r1 r2
+    set v1 [expr {max($r1, $x1) + 0.05}]
+    set v2 [expr {min($r2, $x2) - 0.05}]
+
+    # The kit's pad reaches 25 nm into the body. The riser keeps off the
+    # body from the edge of the pad's via1 array on, and stops short of the
+    # vss rail.
+    set p1 [expr {$p1 + 0.1}]
+    set p2 [expr {$p2 - 0.1}]
+    set y1 [expr {max(min($p1, $l1), [lindex [rfb_get vss_rail] 1] + 0.35)}]
+    set y2 [expr {max($p2, $l2)}]
+    rfb_paint m2 $r1 $y1 $r2 $y2
+    rfb_paint via1 [expr {$r1 + 0.05}] $p1 [expr {$r2 - 0.05}] $p2
+    foreach kind {via2 via3} {
+        rfb_paint $kind $v1 [expr {max($l1, $y1) + 0.05}] $v2 [expr {$l2 - 0.05}]
+    }
+}
+
+# Main row of one side: each network's four segments in series through
+# bottom, top and bottom links, each a lane between the two segments'
+# risers. The first segment's top head is left for in or main and the last
+# one's for out.
+proc rfb_links {tracks} {
     foreach network {A B} {
         lassign [rfb_network_main $network] s1 s2 s3 s4
-        foreach {a b end} [list $s1 $s2 bottom $s2 $s3 top $s3 $s4 bottom] {
-            set y [rfb_get [dict get $tracks $network$end]]
+        foreach {a b head link} [list $s1 $s2 bottom 1 $s2 $s3 top 2 $s3 $s4 bottom 3] {
+            set lane_y [rfb_lane_y [dict get $tracks $network$link]]
+            set xs [list {*}[rfb_riser_x $a] {*}[rfb_riser_x $b]]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            rfb_lane_wire $x1 $x2 {*}$lane_y
             foreach i [list $a $b] {
-                set x [rfb_main_x $i]
-                if {$end eq "top"} {
-                    rfb_vwire m1 $x $top_head $y 0.6
-                } else {
-                    rfb_vwire m1 $x $y $bottom_head 0.6
-                }
-                rfb_via1 $x $y
+                rfb_head $i $head $lane_y $x1 $x2
             }
-            rfb_track $y [list [rfb_main_x $a] [rfb_main_x $b]]
         }
-
-        # out on the bo track of row 1
-        set x [rfb_main_x $s4]
-        set y [rfb_get [dict get $tracks 1bo]]
-        rfb_vwire m1 $x $top_head $y 0.6
-        rfb_via1 $x $y
     }
 }
 
@@ -358,16 +461,17 @@ proc rfb_trim_row {row tracks x_out} {
     rfb_vwire m1 $x15 $y_bo [expr {$yt - 6.7}] 0.3
     rfb_via1 $x15 $y_bo
     rfb_track $y_bo [list $x15 $x_out]
-    if {$row == 2} {
-        rfb_via2 $x_out $y_bo
-    }
+    rfb_via2 $x_out $y_bo
 }
 
-# One side: switches of A and B, the main switch, the main chain and both
-# trim rows
+# One side: switches of A and B, the main switch, the straps of in, main and
+# out, the main row's links and both trim rows
 proc rfb_side {side tracks} {
+    global rfb_body_half rfb_vss_x
     set yin [rfb_get in]
-    set ym [rfb_get main]
+    set top [expr {[rfb_get top_pad] + 0.6}]
+    set land [rfb_lane_y land]
+    set y_land [lindex $land 0]
 
     # transmission gates and the in track
     set sources {}
@@ -380,37 +484,66 @@ proc rfb_side {side tracks} {
     rfb_hwire m2 [expr {[tcl::mathfunc::min {*}$sources] - 0.13}] \
         [expr {[tcl::mathfunc::max {*}$sources] + 0.13}] $yin 0.5
 
-    # main switch and its in2 track
-    set sources [rfb_main_switch $side]
-    lappend sources $x_in
-    rfb_track [rfb_get in2] $sources
+    # in strap from the top pad down onto A's first segment, on m3 between
+    # the columns of B's bit 3 and A's bit 0 and wider on m4
+    set in_left [expr {[rfb_column_x B 3] + 0.6}]
+    set in_right [expr {[rfb_column_x A 0] - 0.6}]
+    rfb_paint m3 $in_left $y_land $in_right $top
+    rfb_paint m4 [expr {$x_in - 5.5}] $y_land [expr {$x_in + 5.5}] $top
+    rfb_rect_at m3 $x_in [rfb_get top_pad] 1.2 1.2
+    rfb_head [lindex [rfb_network_main A] 0] top $land $in_left $in_right
+    rfb_paint via2 [expr {$in_left + 0.05}] [expr {$yin - 0.2}] [expr {$in_right - 0.05}] [expr {$yin + 0.2}]
+    rfb_paint via3 [expr {$in_left + 0.05}] [expr {$top - 6.0}] [expr {$in_right - 0.05}] [expr {$top - 0.05}]
 
-    # in: first segment of A up to the top pad, tapping both in tracks
-    set y_stack [rfb_get in_stack]
-    set y_top_pad [rfb_get top_pad]
-    rfb_vwire m1 $x_in [expr {$ym + 4.0}] $y_stack 0.6
-    rfb_stack $x_in $y_stack
-    rfb_vwire m3 $x_in $y_stack [expr {$y_top_pad + 0.6}] 0.4
-    rfb_via2 $x_in [rfb_get in2]
-    rfb_via2 $x_in $yin
-    rfb_rect_at m3 $x_in $y_top_pad 1.2 1.2
+    # main switch, its source plate under the in strap
+    lassign [rfb_main_switch $side] source drain
+    lassign [rfb_main_switch_span] plate_left plate_right
+    foreach kind {via2 via3} {
+        rfb_paint $kind [expr {max($in_left, $plate_left) + 0.05}] [expr {[lindex $source 0] + 0.05}] \
+            [expr {$in_right - 0.05}] [expr {[lindex $source 1] - 0.05}]
+    }
 
-    # main_n: first segment of B up to the main switch drains
-    set x_main [rfb_main_x [lindex [rfb_network_main B] 0]]
-    rfb_vwire m1 $x_main [expr {$ym + 4.0}] $y_stack 0.6
-    rfb_stack $x_main $y_stack
-    rfb_vwire m3 $x_main $y_stack [expr {[rfb_get main_n] + 0.19}] 0.4
-    rfb_via2 $x_main [rfb_get main_n]
+    # main strap from the drain plate down onto B's first segment, on m3
+    # between the column of A's bit 3 and the plate's end and wider on m4.
+    # The m4 ends 0.15 um short of the trim rows' first units.
+    set main_left [expr {[rfb_column_x A 3] + 0.6}]
+    set y_drain [lindex $drain 1]
+    rfb_paint m3 $main_left $y_land $plate_right $y_drain
+    rfb_paint m4 [expr {$main_left - 1.7}] $y_land [expr {$plate_right + 0.4}] $y_drain
+    rfb_head [lindex [rfb_network_main B] 0] top $land $main_left $plate_right
+    foreach kind {via2 via3} {
+        rfb_paint $kind [expr {$main_left + 0.05}] [expr {[lindex $drain 0] + 0.05}] \
+            [expr {$plate_right - 0.05}] [expr {$y_drain - 0.05}]
+    }
 
-    rfb_main_chain $tracks
+    rfb_links $tracks
 
-    # out: the bottom pad and both rows on one m3 strap
-    set x_out [rfb_main_x [lindex [rfb_network_main A] 3]]
-    set y_pad [rfb_get pad]
-    rfb_stack $x_out [rfb_get [dict get $tracks 1bo]]
-    rfb_vwire m3 $x_out [expr {$y_pad - 0.6}] [expr {[rfb_get 2[dict get $tracks out]] + 0.19}] 0.4
-    rfb_rect_at m3 $x_out $y_pad 1.2 1.2
+    # out: the last segments of A and B on the out lane, which runs on past
+    # the dummy into a column between the row's end and the vss strap, and
+    # down to a jog under lane b4 that holds the bottom pad
+    lassign [rfb_network_main A] - - - a4
+    lassign [rfb_network_main B] - - - b4
+    set x_out [rfb_main_x $a4]
+    set out [rfb_lane_y out]
+    set out_left [lindex [rfb_riser_x $b4] 0]
+    set column_left [expr {[rfb_main_x 17] + $rfb_body_half + 0.1}]
+    set column_right [expr {$rfb_vss_x - 0.6}]
+    set bottom [expr {[rfb_get pad] - 0.6}]
+    set jog [expr {[lindex [rfb_lane_y b4] 0] - 0.4}]
+    rfb_lane_wire $out_left $column_right {*}$out
+    foreach i [list $a4 $b4] {
+        rfb_head $i top $out $out_left $column_right
+    }
+    foreach layer {m3 m4} {
+        rfb_paint $layer $column_left $bottom $column_right [lindex $out 1]
+        rfb_paint $layer [expr {$x_out - 0.6}] $bottom $column_right $jog
+    }
+    rfb_paint via3 [expr {$x_out - 0.55}] [expr {$bottom + 0.05}] \
+        [expr {$column_right - 0.05}] [expr {$jog - 0.05}]
 
+    # out on to both trim rows
+    set y_row [rfb_get 2[dict get $tracks out]]
+    rfb_vwire m3 $x_out [expr {[lindex $out 1] - 0.4}] [expr {$y_row + 0.19}] 0.4
     foreach row {1 2} {
         rfb_trim_row $row $tracks $x_out
     }
@@ -536,11 +669,11 @@ proc draw_rfb {} {
 
     # both sides
     set tracks_n [dict create \
-        Abottom c1_n Btop mb_n Bbottom c2_n Atop ma_n 1bo 1bo_n \
+        A1 b3 A2 t3 A3 b4 B1 b2 B2 t1 B3 b1 \
         bo bo_n bt bt_n \
         out a5 l1 a6 l2 a1 l3 a6 l4 a2 b0 a1 b1 a2 b2 a3 b3 a4]
     set tracks_p [dict create \
-        Abottom c1_p Btop mb_p Bbottom c2_p Atop ma_p 1bo 1bo_p \
+        A1 b3 A2 t4 A3 b4 B1 b2 B2 t2 B3 b1 \
         bo bo_p bt bt_p \
         out a5 l1 a7 l2 a6 l3 a7 l4 a7 b0 a1 b1 a2 b2 a3 b3 a4]
     rfb_side n $tracks_n
@@ -604,14 +737,27 @@ proc draw_rfb {} {
         }
     }
 
-    # gain_trim pads and straps up to the t tracks
+    # gain_trim pads and straps up to the t tracks. A strap crosses the main
+    # row's lanes and the row itself on m2, in a gap between two segments,
+    # and both trim rows on m3, in a gap between two units, so that it runs
+    # over no resistor body. Bits 1 and 2 share the gap on the axis as two
+    # m2 wires of minimum width and spacing, under the core's cmc riser.
     set y_pad [rfb_get pad]
-    foreach K {0 1 2 3} {
+    lassign [rfb_get trim_hop] y1 y2
+    set row_gaps [list [expr {[rfb_main_x 8] - 3.105}] -0.14 0.14 [expr {[rfb_main_x 9] + 3.105}]]
+    foreach K {0 1 2 3} x_row $row_gaps width {0.2 0.14 0.14 0.2} unit {13 14 16 17} {
         set x [rfb_trim_pad_x $K]
+        set x_trim [expr {[rfb_trim_x $unit] + 0.585}]
         set y [rfb_get t$K]
-        rfb_vwire m3 $x [expr {$y_pad - 0.6}] [expr {$y + 0.19}] 0.4
         rfb_rect_at m3 $x $y_pad 1.2 1.2
-        rfb_via2 $x $y
+        rfb_vwire m3 $x [expr {$y_pad - 0.6}] [expr {$y1 + 0.19}] 0.4
+        rfb_via2 $x $y1
+        rfb_hwire m2 $x $x_row $y1 0.3
+        rfb_vwire m2 $x_row [expr {$y1 - 0.15}] [expr {$y2 + 0.15}] $width
+        rfb_hwire m2 $x_row $x_trim $y2 0.3
+        rfb_via2 $x_trim $y2
+        rfb_vwire m3 $x_trim [expr {$y2 - 0.19}] [expr {$y + 0.19}] 0.3
+        rfb_via2 $x_trim $y
     }
 
     # n-well over the pfet row

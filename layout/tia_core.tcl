@@ -48,9 +48,12 @@ foreach x {-2.4 -0.8 0.8 2.4} {
     draw_paint m3 [expr {$x - 0.3}] [expr {$y_jog - 0.3}] [expr {$x + 0.3}] [expr {$rfb_bottom + 0.8}]
 }
 
-# cmc: up from cmfb's pad on m4, over rfb
+# cmc: up from cmfb's pad on m4 and over rfb on the axis. The riser is
+# 0.3 um wide, so that it fits the 0.48 um gap on the axis that all three of
+# rfb's resistor rows leave between their two middle units.
 draw_via via3 -1.6 [expr {$cmfb_top - 0.5}]
-draw_paint m4 -1.9 [expr {$cmfb_top - 0.8}] -1.3 [expr {$rfb_top + 2.0}]
+draw_paint m4 -1.9 [expr {$cmfb_top - 0.8}] 0.15 [expr {$cmfb_top - 0.2}]
+draw_paint m4 -0.15 [expr {$cmfb_top - 0.8}] 0.15 [expr {$rfb_top + 2.0}]
 
 # ota on top of rfb: rfb's vdd rail faces ota's vss rail across gap A,
 # which carries inp, inn, the cmc jog (m4), ib_ota and short_range
@@ -66,7 +69,7 @@ foreach sign {-1 1} {
 }
 
 # cmc: the m4 riser jogs over to ota's pad
-draw_paint m4 -3.3 [expr {$y_jog_a - 0.3}] -1.3 [expr {$y_jog_a + 0.3}]
+draw_paint m4 -3.3 [expr {$y_jog_a - 0.3}] 0.15 [expr {$y_jog_a + 0.3}]
 draw_paint m4 -3.3 [expr {$y_jog_a - 0.3}] -2.7 [expr {$ota_y + 1.3}]
 draw_via via3 -3.0 [expr {$ota_y + 1.0}]
 
