@@ -232,7 +232,7 @@ def render_leak(run):
              _cell(point, "servo_vint_end", ".3f"), _cell(point, "z_kohm", ".3f"),
              _cell(point, "error_pct", "#.3g"), _status(point)]
             for point in run.points]
-    return _table(["Range", "Leakage, µA", "Residual, mV", "Integrator at 320 µs, V", "Transimpedance, kΩ",
+    return _table(["Range", "Leakage, µA", "Residual, mV", "Integrator at the end, V", "Transimpedance, kΩ",
                    "Channel error, %", "Status"], rows)
 
 

@@ -9,9 +9,10 @@ vsup vdd 0 {vdd}
 ileak inn inp dc 50u
 
 * The tone is two sines of half the amplitude, the second starting half a
-* period later in antiphase. Their sum starts from zero and carries no net
-* charge, so the servo does not answer with a slow tail that drifts through
-* the window and leaks into the third harmonic.
+* period later (its 180 degrees put it in phase with the first). Their sum
+* starts from zero and carries no net charge, so the servo does not answer
+* with a slow tail that drifts through the window and leaks into the third
+* harmonic.
 iin inn inp dc 0 ac 1 sin(0 100u 1meg 0)
 iin_late inn inp dc 0 sin(0 100u 1meg 0.5u 0 180)
 
