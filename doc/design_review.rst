@@ -54,7 +54,7 @@ The plan of argbeat-tia was read against its requirements before any design work
      - A bare weak-inversion gm1 is linear over only ±52 mV at -40 °C, so the beat tone cuts its effective gain about five times and leaves a residual of several millivolts.
      - risks a row
      - gm1 sees 0.4 of the output difference through a 150k-200k-150k ladder and has 42 kΩ of degeneration a side, so it stays linear to 0.7 V at the outputs. Its load is a cascoded, degenerated PMOS mirror.
-     - channel (function) read 300 µs after the leakage step with the 2 MHz tone on.
+     - channel (function) with the 2 MHz tone on and 50 µA of leakage held from the operating point; startup (startup) for the servo's settling to the leakage.
    * - R9
      - A single Tian probe in one leg of a differential loop reads a mixture of the differential and common-mode loops.
      - weakens a check
@@ -216,7 +216,7 @@ The second plan (a short range, power-down, a quieter channel and the whole chan
    * - P4
      - A short range built from a trimmed network A beside an untrimmed 1 kΩ branch is -8 to +7 % off at the res corners and still passes a ±10 % row, and a slip that sticks one of B's trim gates off fails short_transimpedance at one corner at most.
      - weakens a check
-     - Network B is a copy of A with its own four trim branches, gated by the long range's code and short_range through static gates in rfb, so one 27 °C trim serves both ranges. The row range_ratio holds Z_short / Z_long at 1 MHz within 0.500 ± 1.5 % at every corner and both temperature ends, from one run after one trim search. The planted fault range_gate_bit_slip (B's bit-1 gate reads gain_trim2, in the schematic and the layout alike) is aimed at it.
+     - Network B is a copy of A with its own four trim branches, gated by the long range's code and short_range through static gates in rfb, so one 27 °C trim serves both ranges. The row range_ratio holds Z_short / Z_long at 1 MHz within 0.500 ± 1.5 % at every corner and both temperature ends, after one trim search (since W3, at codes 0, 1, 2, 4, 8, 15 and the searched code). The planted fault range_gate_bit_slip (B's bit-1 gate reads gain_trim2, in the schematic and the layout alike) is aimed at it.
      - range_ratio: 0.4993 to 0.5009 at every corner and both temperature ends, extracted core (the run of the README's Results). The faults check of ``signoff/tia.toml``: range_gate_bit_slip caught by range_ratio (0.5156 at ff_hot, 125 °C, two of six values outside, same run). The long range does not use B, so the slip moves the short range's Z by the ratio's 2.9 % there, to about 1.07 kΩ, inside short_transimpedance's ±10 %.
 
 Review of the signed-off channel
@@ -273,3 +273,38 @@ The channel as signed off was read from its netlists, benches, tests and documen
      - minor (no row)
      - Open. The psrr bench and row come with power-down.
      - ``signoff/pending`` (psrr).
+
+Review of the short range
+-------------------------
+
+The short range as signed off was read from its benches, measurements, layout and datasheet. Each finding below has its failing case and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - W1
+     - range_switch judged each segment against its own last periods, so with the range pin held low both edges read 0 µs and the row passed.
+     - makes a check meaningless
+     - ``measure.range_switch`` takes each edge's expected amplitude ratio, new over old (0.5 and 2 for the bench), and fails the run when the settled amplitude after an edge over the one before it misses by more than 5 %. The segment before the first edge needs ten settled periods of its own for that reference.
+     - ``tests/test_measure.py`` and ``tests/test_post.py``: a record of constant gain fails, so do the ratios given swapped and a miss of 5.2 %, and 4.8 % passes. range_switch (range_switch) at every corner read ratios of 0.4995 to 0.5011 and 1.9960 to 2.0021 (clean clone of 14cbd4f, ``signoff run signoff/tia.toml``).
+   * - W2
+     - Each feedback network's wiring was about 79 Ω (A) and 87 Ω (B) at typical sheet and via resistance, which capacitance-only extraction cannot see: about 6 % of a network, two trim steps lost at ss with high passives, and +0.26 % on range_ratio from A and B being unequal.
+     - risks a row
+     - The series paths run on wide m3 and m4 lanes with via arrays, below and above the resistor bodies, and B's main switch reaches two m2 plates through via1 columns. No metal of ours lies over a resistor body, so A and B see the same. Wiring is 3.86 Ω for A and 4.38 Ω for B on side n and 3.92 and 4.40 Ω on side p.
+     - A solve of the drawn GDS at the kit's sheet and via resistances (scratch script, ``doc/design_notes.md``, "Wiring of the feedback networks"). No row sees wire resistance. ``signoff run signoff/tia_core.toml`` in a clean clone of 14cbd4f (DRC, LVS, both core rows, the layout's fault).
+   * - W3
+     - The searched codes (8, 14 and 2) never turn on B's bit 0, so a slip there passed every row.
+     - weakens a check
+     - The range_ratio bench writes Z in both ranges at codes 0, 1, 2, 4, 8 and 15 and at the searched code, and its post prints the ratio farthest from 0.5, which the row judges.
+     - range_ratio (range_ratio): 0.4983 to 0.5026 over the seven codes at every corner and both temperature ends, and range_gate_bit_slip caught with all six values outside (0.4859 to 0.5157), both in the 14cbd4f run. ``tests/test_measure.py`` and ``tests/test_post.py`` for the worst pick in both orders and the garbled tables.
+   * - W4
+     - The datasheet set the long range's upper edge at tt, 27 °C beside a short-range figure at -40 °C.
+     - minor
+     - The datasheet quotes both ranges under the same conditions, and its application note compares the upper edges at tt, -40 °C.
+     - ``doc/datasheet.md``.

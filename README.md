@@ -23,46 +23,46 @@ A differential current that enters inp and leaves inn gives `v(outp) - v(outn) =
 
 ## Results
 
-Every binding row of the specification and every row of the project is met with the core extracted from its layout, in both ranges. The figures below are from one run of `signoff run signoff/tia.toml` and one of `signoff run signoff/tia_core.toml` on 2026-12-20, in a clean checkout of commit be5a4b9. The servo and the bias tree are still schematics, so signoff labels the channel's rows "met on the schematic". Both runs ended in SIGNOFF PASS. The channel's run met all 25 rows and caught its three planted faults, and the core's run was DRC clean, matched LVS (201 devices, 16 ports), met both core rows and caught the layout's fault. `.ci/run` on a clean clone of commit b920180, whose circuits, benches and layout are those of be5a4b9, printed the same figures, every one. A row that runs at both temperature ends gives its typical figure at tt as -40 °C / 125 °C.
+Every binding row of the specification and every row of the project is met with the core extracted from its layout, in both ranges. The figures below are from one run of `signoff run signoff/tia.toml` and one of `signoff run signoff/tia_core.toml` on 2026-12-20, in a clean checkout of commit 14cbd4f. The servo and the bias tree are still schematics, so signoff labels the channel's rows "met on the schematic". Both runs ended in SIGNOFF PASS. The channel's run met all 25 rows and caught its three planted faults, and the core's run was DRC clean, matched LVS (201 devices, 16 ports), met both core rows and caught the layout's fault. CI_SENTENCE A row that runs at both temperature ends gives its typical figure at tt as -40 °C / 125 °C.
 
 | row | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|---|
-| function_typical | channel error, % | ≤ 10 | 0.84 | (tt only) | yes |
-| function | channel error, % | ≤ 10 | 0.84 | 3.48 at ff_hot | yes |
+| function_typical | channel error, % | ≤ 10 | 0.64 | (tt only) | yes |
+| function | channel error, % | ≤ 10 | 0.64 | 3.69 at ff_hot | yes |
 | startup | settling from a supply ramp, µs | ≤ 200 | 46.3 | 59.1 at ss_cold | yes |
-| transimpedance | Z at 1 MHz, kΩ | 1.8 to 2.2 | 1.989 | 2.075 at ff_hot | yes |
+| transimpedance | Z at 1 MHz, kΩ | 1.8 to 2.2 | 1.989 | 2.076 at ff_hot | yes |
 | lower_edge | lower -3 dB edge, kHz | ≤ 30 | 8.54 / 7.23 | 12.4 at ff_hot, -40 °C | yes |
-| upper_edge | upper -3 dB edge, MHz | ≥ 20 | 52.0 / 37.4 | 28.7 at ss_cold, 125 °C | yes |
-| ota_phase_margin | OTA loop, codes 0 and 15, degrees | ≥ 55 | 74.8 / 71.4 | 63.1 at ff_hot, 125 °C | yes |
+| upper_edge | upper -3 dB edge, MHz | ≥ 20 | 52.1 / 37.5 | 28.8 at ss_cold, 125 °C | yes |
+| ota_phase_margin | OTA loop, codes 0 and 15, degrees | ≥ 55 | 74.2 / 70.9 | 62.5 at ff_hot, 125 °C | yes |
 | cmfb_phase_margin | common-mode loop, degrees | ≥ 55 | 81.0 / 71.4 | 63.6 at ff_hot, 125 °C | yes |
 | servo_phase_margin | servo loop, degrees | ≥ 55 | 76.8 / 77.9 | 76.6 at ss_cold, -40 °C | yes |
 | noise | input noise at 1 MHz, 125 °C, pA/√Hz | ≤ 10 | 9.11 | 9.25 at ss_cold | yes |
 | noise_stretch | the same | ≤ 6 (stretch) | 9.11 | 9.25 at ss_cold | no, listed in `signoff/pending` |
-| hd3 | HD3 at 1 MHz, 0.8 Vpp, dBc | ≤ -50 | (ss_cold only) | -63.4 at ss_cold | yes |
-| hd3_stretch | the same | ≤ -60 (stretch) | (ss_cold only) | -63.4 at ss_cold | yes |
+| hd3 | HD3 at 1 MHz, 0.8 Vpp, dBc | ≤ -50 | (ss_cold only) | -63.2 at ss_cold | yes |
+| hd3_stretch | the same | ≤ -60 (stretch) | (ss_cold only) | -63.2 at ss_cold | yes |
 | offset | mean ± 3σ of the output offset, 100 samples, mV | -10 to 10 | (ss_cold only) | -3.49 to 3.90 at ss_cold | yes |
 | offset_yield | share of samples in the gain and common-mode window | ≥ 0.98 | (ss_cold only) | 1.00 at ss_cold | yes |
 | power | idle supply power, mW | ≤ 5 | 3.28 | (tt only) | yes |
 | model_noise | model against transistor output noise, dB | ≤ 1.5 | 0.077 | (tt only) | yes |
-| core_phase_margin | core alone, codes 0 and 15, degrees | ≥ 55 | 76.4 / 72.4 | 64.1 at ff_hot, 125 °C | yes |
+| core_phase_margin | core alone, codes 0 and 15, degrees | ≥ 55 | 75.8 / 71.9 | 63.6 at ff_hot, 125 °C | yes |
 
 The short range's rows are the project's own, in `signoff/tia.toml` and `signoff/tia_core.toml` beside the locked includes, and they gate CI like the locked rows.
 
 | row | figure, short range | limit | tt | worst corner | met |
 |---|---|---|---|---|---|
 | short_transimpedance | Z at 1 MHz, kΩ | 0.9 to 1.1 | 0.972 / 1.038 | 1.040 at ff_hot, 125 °C | yes |
-| range_ratio | Z_short / Z_long at 1 MHz, one trim search | 0.4925 to 0.5075 | 0.4993 / 0.4999 | 0.5009 at ff_hot, 125 °C | yes |
+| range_ratio | Z_short / Z_long at 1 MHz, worst of codes 0, 1, 2, 4, 8, 15 and the searched one | 0.4925 to 0.5075 | 0.4988 / 0.5009 | 0.5026 at ss_cold, -40 °C | yes |
 | short_lower_edge | lower -3 dB edge, kHz | ≤ 30 | 4.68 / 3.94 | 6.85 at ff_hot, -40 °C | yes |
-| short_upper_edge | upper -3 dB edge, MHz | ≥ 20 | 60.3 / 43.7 | 32.5 at ss_cold, 125 °C | yes |
-| short_ota_phase_margin | OTA loop, codes 0 and 15, degrees | ≥ 55 | 77.3 / 74.4 | 65.9 at ff_hot, 125 °C | yes |
-| short_function | channel error against 1.0 kΩ, % | ≤ 10 | 0.95 | 3.70 at ff_hot | yes |
+| short_upper_edge | upper -3 dB edge, MHz | ≥ 20 | 61.0 / 43.9 | 32.7 at ss_cold, 125 °C | yes |
+| short_ota_phase_margin | OTA loop, codes 0 and 15, degrees | ≥ 55 | 76.5 / 73.7 | 65.2 at ff_hot, 125 °C | yes |
+| short_function | channel error against 1.0 kΩ, % | ≤ 10 | 0.75 | 3.91 at ff_hot | yes |
 | short_noise | input noise at 1 MHz, 125 °C, pA/√Hz | ≤ 15 | 13.2 | 13.4 at ss_cold | yes |
 | short_hd3 | HD3 at 1 MHz, 0.8 Vpp, dBc | ≤ -50 | (ss_cold only) | -60.7 at ss_cold | yes |
 | short_power | idle supply power, mW | ≤ 5 | 4.14 | (tt only) | yes |
 | range_switch | settling after a range change, either way, µs | ≤ 5 | 0.47 | 0.47 at every corner | yes |
-| short_core_phase_margin | core alone, codes 0 and 15, degrees | ≥ 55 | 78.7 / 75.4 | 66.7 at ff_hot, 125 °C | yes |
+| short_core_phase_margin | core alone, codes 0 and 15, degrees | ≥ 55 | 77.8 / 74.7 | 66.0 at ff_hot, 125 °C | yes |
 
-The trim search settled on code 8 at tt, 14 at ss_cold and 2 at ff_hot. range_switch reads the end of the last one-period window that is not yet within 1 % of the new tone and 10 mV of the null, so a channel that switches at once reads about one period of the 2 MHz tone, and that is what every corner gave. The ac bench also prints figures that no row judges. The transimpedance peaks below the band, by 9.6 % over its 1 MHz value at ss_cold, -40 °C (at most 5.8 % in the short range), and sags at the top of the band, to 1.72 kΩ at 20 MHz at ss_cold, 125 °C (0.88 kΩ in the short range). At 2 kHz, the leakage beat, it is 13.8 dB under its 1 MHz value at tt and 10.0 dB at ss_cold, 125 °C (z_2k_db), 7.4 to 8.7 dB at tt's two temperature ends in the short range, where the servo's corner halves. `doc/datasheet.md` gives the rest.
+The trim search settled on code 8 at tt, 14 at ss_cold and 2 at ff_hot. range_ratio reads 0.4993 to 0.5008 at the searched code, and falls steadily from code 0 to code 15, by up to 0.0023 at ss_cold, -40 °C. range_switch reads the end of the last one-period window that is not yet within 1 % of the new tone and 10 mV of the null, so a channel that switches at once reads about one period of the 2 MHz tone, and that is what every corner gave, with the tone's amplitude moving by 0.4995 to 0.5011 and 1.996 to 2.002 across the two edges. The ac bench also prints figures that no row judges. The transimpedance peaks below the band, by 9.6 % over its 1 MHz value at ss_cold, -40 °C (at most 5.8 % in the short range), and sags at the top of the band, to 1.72 kΩ at 20 MHz at ss_cold, 125 °C (0.89 kΩ in the short range). At 2 kHz, the leakage beat, it is 13.8 dB under its 1 MHz value at tt and 10.0 dB at ss_cold, 125 °C (z_2k_db), 7.4 to 8.7 dB at tt's two temperature ends in the short range, where the servo's corner halves. `doc/datasheet.md` gives the rest.
 
 ## Set-up and test
 
@@ -109,7 +109,7 @@ The trim code is chosen at 27 °C for a 2.0 kΩ transimpedance at 1 MHz and held
 | `layout/draw.tcl` | the drawing helpers that the blocks share |
 | `layout/tia_core.tcl` | places the three blocks, joins them and labels the ports of tia_core |
 
-The core (OTA, CMFB and both feedback networks) is drawn; the servo and the bias tree stay schematic, with estimated wire loads. `make layout` runs the Magic scripts, which write `build/layout/tia_core.gds`, and every bench of `signoff/tia.toml` simulates the netlist that signoff extracts from it (capacitance only). Each block is its own cell, and tia_core stacks them on one vertical axis, OTA on top, feedback networks in the middle and CMFB at the bottom, with every p-side device left of the axis and its n-side twin mirrored to the right. The input pair is a common-centroid quad (A B B A, 8 fingers a unit) with a dummy at each end. The four feedback networks (A and B of both sides) share one main row of sixteen 5.73 µm segments and two trim rows of thirty 0.69 µm units, each row with a dummy at each end. Every network's main segments, and each of its trim branches, have their centroid on the row's centre. B's main switches (500 µm of lvt NMOS a side) and all trim switches sit on the virtual-ground tracks, and the trim and range gates sit on the axis. The Miller capacitors are columns of four 24 µm MIM units at the outer edges, the switched sinks sit beside the OTA's output sinks, and the CMFB's sense strings and feed-forward capacitors mirror each other about the axis.
+The core (OTA, CMFB and both feedback networks) is drawn; the servo and the bias tree stay schematic, with estimated wire loads. `make layout` runs the Magic scripts, which write `build/layout/tia_core.gds`, and every bench of `signoff/tia.toml` simulates the netlist that signoff extracts from it (capacitance only). Each block is its own cell, and tia_core stacks them on one vertical axis, OTA on top, feedback networks in the middle and CMFB at the bottom, with every p-side device left of the axis and its n-side twin mirrored to the right. The input pair is a common-centroid quad (A B B A, 8 fingers a unit) with a dummy at each end. The four feedback networks (A and B of both sides) share one main row of sixteen 5.73 µm segments and two trim rows of thirty 0.69 µm units, each row with a dummy at each end. Every network's main segments, and each of its trim branches, have their centroid on the row's centre. The segments are joined by wide m3 and m4 lanes just below and above their bodies, so that each network's series wiring stays under 4.5 Ω, and no metal but the kit's head contacts lies over any resistor body. B's main switches (500 µm of lvt NMOS a side) and all trim switches sit on the virtual-ground tracks, and the trim and range gates sit on the axis. The Miller capacitors are columns of four 24 µm MIM units at the outer edges, the switched sinks sit beside the OTA's output sinks, and the CMFB's sense strings and feed-forward capacitors mirror each other about the axis.
 
 ![tia_core layout](doc/img/tia_core_layout.png)
 
@@ -130,9 +130,9 @@ The project needs ngspice, Magic, Netgen and KLayout with the sky130A kit under 
 | `make layout-png` | redraws the generated picture `doc/img/tia_core_layout.png` from that GDS with KLayout |
 | `make sim` | the channel bench at tt, printing its figures |
 | `make lock` | compares the locked limits with the copy they were taken from |
-| `make plots` | runs the benches that the datasheet's curves need (about 30 minutes, most of it the 100-sample Monte Carlo) and draws the generated PNGs under `doc/img/` with `argbeat/plots.py` |
+| `make plots` | runs the benches that the datasheet's curves need (about 11 minutes on 8 cores, most of it the 320 µs leakage step) and draws the generated PNGs under `doc/img/` with `argbeat/plots.py` |
 | `make sweep-hd3` | HD3 at 1 MHz against 0.2 to 1.2 Vpp at ss_cold in both ranges, into `doc/sweeps/hd3.md` |
 | `make sweep-codes` | Z at 1 MHz at all 16 trim codes at tt, ss_cold and ff_hot, into `doc/sweeps/codes.md` |
 | `make sweep-leak` | the leakage residual against 0 to 100 µA at ss_cold in both ranges, into `doc/sweeps/leak.md` |
 
-A whole `.ci/run` takes about 36 minutes on 8 cores (2128 s for commit b920180), over the 30 minutes that CI aims at, and `signoff/pending` says why. `.ci/run` installs make with apt (and Debian's ngspice, Magic, Netgen or KLayout only where the machine lacks its own), installs the Python packages with pip, stops with a message naming any tool that is still missing, and calls `make test`. The locked limits are `signoff/tia.limits.toml` and `signoff/tia_core.limits.toml`, copied unchanged. `signoff/tia.toml` adds the cells, benches and simulator settings of the whole channel, and `signoff/tia_core.toml` those of the drawn core alone (DRC, LVS, the core_loop bench and the layout's planted fault, `tests/faults/`). Benches are plain ngspice decks in `benches/`, and `argbeat/post.py` reads the data files that some of them write (channel error in either range, HD3, band edges, input noise at 1 MHz, settling after a range change and loop gain from a pair of Tian probes). The codes bench is used by `make sweep-codes` alone, and no row names it, so `signoff run` leaves it out. `argbeat/sweeps.py` writes the sweep tables from the logs of `signoff sim`. `signoff/tia.toml` also holds the project's own rows for the short range and lists three planted faults of `tests/faults/`: a bias mirror ten times too wide, caught by the power row, the servo's integrating capacitor at a tenth of its value, caught by the noise row at ff_hot, 125 °C, and network B's bit-1 gate wired to gain_trim2 in the schematic and the layout alike, caught by range_ratio.
+CI_TIME `.ci/run` installs make with apt (and Debian's ngspice, Magic, Netgen or KLayout only where the machine lacks its own), installs the Python packages with pip, stops with a message naming any tool that is still missing, and calls `make test`. The locked limits are `signoff/tia.limits.toml` and `signoff/tia_core.limits.toml`, copied unchanged. `signoff/tia.toml` adds the cells, benches and simulator settings of the whole channel, and `signoff/tia_core.toml` those of the drawn core alone (DRC, LVS, the core_loop bench and the layout's planted fault, `tests/faults/`). Benches are plain ngspice decks in `benches/`, and `argbeat/post.py` reads the data files that some of them write (channel error in either range, HD3, band edges, input noise at 1 MHz, settling after a range change, the range ratio over trim codes and loop gain from a pair of Tian probes). Every deck but startup's takes its operating-point guesses from `benches/nodeset.inc` (or `nodeset_core.inc`), without which each operating point of the extracted channel needs gmin stepping. The codes bench is used by `make sweep-codes` alone and the leakage_step bench by `make plots` alone, and no row names either, so `signoff run` leaves them out. `argbeat/sweeps.py` writes the sweep tables from the logs of `signoff sim`. `signoff/tia.toml` also holds the project's own rows for the short range and lists three planted faults of `tests/faults/`: a bias mirror ten times too wide, caught by the power row, the servo's integrating capacitor at a tenth of its value, caught by the noise row at ff_hot, 125 °C, and network B's bit-1 gate wired to gain_trim2 in the schematic and the layout alike, caught by range_ratio.

@@ -172,3 +172,152 @@ Three things came up while drawing network B and the new OTA devices, each found
 - The generator staggers the gate contacts of l = 0.15 fingers top and bottom, so the range switches of the OTA's sinks and B's main switches have their top and bottom gate bars tied beside the device.
 
 The drawn core grew from 35,702 to 42,324 µm² (tia_core.area_um2 of the README's core run).
+
+## Sign-off at an eighth of its cost
+
+At d56f6be the run folders of `signoff run signoff/tia.toml` held 10,983 s of ngspice, counted as the time from a folder's run.sp being written to its run.log last being written (clean clone, `-j 6`, 2026-12-20, with other simulations sharing the machine; the figures of that run are the "d56f6be" column below). Three things made it dear. Every operating point of the extracted channel failed the direct Newton step and took dynamic gmin stepping, 2 to 4 s each, and a Monte Carlo sample held ten of them, seven in the trim search. The channel bench simulated 320 µs at a 10 ns ceiling to judge 20 µs of tone. The hd3 and range_switch benches ran 20 and 50 µs at 2 and 5 ns.
+
+Each lever was first timed on one bench at one corner.
+
+- Operating points. On a Monte Carlo sample at ss_cold (scratch deck from a run folder of offset_mc), the op took 3.97 s of gmin stepping, 0.15 s of Newton with every node set to its solution, and still gmin stepping with nodesets of vdd/2 on outp, outn, inp and inn alone. Setting groups of nodes to their solved values showed what held Newton back. The first stage's outputs (xota_x1 and xota_x2) are high-impedance nodes whose value the second stage's Vsg sets, and a guess of vdd - 0.8 V anywhere from 0.4 to 0.9 V let Newton converge. At -40 °C the range gates of rfb (range_b and range_on) stalled it too, because static CMOS swinging to a rail from mid-rail sits in deep weak inversion there. The servo's integrator at 0.585 vdd rescued further samples. `benches/nodeset.inc` sets these from the circuit: vdd/2 on the four, vdd - 0.8 V on the first stage's outputs, the deck's range on the gates and 0.585 vdd on vref, vint and vo1. Over 54 operating points (three corners, -40, 27 and 125 °C, both ranges, codes 0, 8 and 15, scratch decks) Newton converged in 52, and in all 96 of the trim search's (27 °C, every code, either range's guesses). In the 14cbd4f run below, 16 of the 100 samples and three other runs (one ac, two ota_loop, all in the short range at -40 °C) still fell back to gmin stepping, with the same figures. The startup bench keeps no nodesets, because it shows the start from zero.
+- Trim search. The search now runs codes 0 and 15 and then the code under a straight line in 1/|Z| between the bracket's ends, which closes the bracket in one or two runs: four ac runs in place of an op and seven. It found the same code in every run and every sample as the old one, and the same trim_z27_ohm in all 100 samples (the two runs below). The corner's temperature is read from `$temp`, so the op that read it is gone.
+- A breakpoint that cost accuracy. The harness's vcm, range and reference sources carried constant pwl waveforms for the startup bench's ramps, which leave a breakpoint at 10 µs. After it ngspice kept backward Euler at the 10 ns ceiling for the rest of the run. The channel's tone read 1.98602 kΩ at tt before 10 µs and 1.98318 kΩ after it (scratch copy of the channel deck, 150 µs), a run forced to order 1 (`method=gear maxord=1`) read 1.98311 kΩ, and a scratch run of the ac bench at tt gives 1.98735 kΩ at 2 MHz. The old channel figures were therefore about 0.2 % low. The sources are now plain dc, and the startup bench gives them its ramps with `alter`.
+- Channel. The leakage is held from the operating point on, and the tone is two half-amplitude sines, the second starting half a period later in phase with the first, so it carries no net charge and leaves the servo no slow tail. The post reads 1.5 to 6.5 µs on the simulator's own steps, because linearizing onto a 10 ns grid that the steps no longer met after the tone's breakpoints took 0.16 % off the tone. At the default reltol the operating point stopped with the integrator about 1 mV off, which the servo settled over some 40 µs and which moved the residual by up to 0.22 mV at ff_hot. At reltol 1e-4 it starts within 10 µV of its settled mean. The 10 ns ceiling is 50 points a period, and 20 ns lost 0.7 % of the tone. At ss_cold in the short range the bench read 0.996064 kΩ against 0.996054 kΩ at a 2 ns ceiling and reltol 1e-5, and at tt 1.98708 kΩ against the ac bench's 1.98735 kΩ at 2 MHz. One run fell from about 570 s to 15 s.
+- hd3. The same two-part tone, 8 µs at a 10 ns ceiling with HD3 over the last 5 µs. At ss_cold it read -63.23 dBc in the long range against -63.38 before, and -60.74 dBc in the short range against -60.74. The old window, 15 to 20 µs, caught the slope of the servo's tail from a tone started at phase 0, which leaked into the 3 MHz bin, and removing a fitted line from the old record gives -63.18 dBc. 12.5 ns moved HD3 by 0.3 dB in the short range and 16 ns by up to 3 dB. One run at ss_cold fell from 184 s to 38 s (scratch runs of one corner while the machine was shared).
+- range_switch. Edges at 6 and 16 µs, a 26 µs run at a 10 ns ceiling, the record linearized at 5 ns, since printed times on a 10 ns grid trip the post's step check by rounding. The settling times stayed within 0.005 µs and the transimpedances within 0.1 % at all three corners, and one run fell from about 210 s to 60 s (the same kind of scratch runs).
+- offset_mc. A sample runs the trim search and one ac run at 1 MHz whose operating point it keeps (`keepopinfo`), which gives Z, the offset and the common mode. Two samples at ss_cold took 8 and 16 s, the second with one gmin fallback, against about 31 s each before.
+
+Each bench's seconds, summed over its run folders, before (the d56f6be run above) and after (`signoff run signoff/tia.toml` in a clean clone of 14cbd4f, 2026-12-20, 8 cores, nothing else running):
+
+| bench | runs | before, s | after, s |
+|---|---|---|---|
+| channel | 6 | 3,983 | 89 |
+| offset_mc | 100 | 3,693 | 416 |
+| range_switch | 3 | 598 | 120 |
+| hd3 | 2 | 481 | 33 |
+| ac | 15 | 478 | 80 |
+| ota_loop, cmfb_loop, servo_loop | 24 | 669 | 165 |
+| noise | 6 | 283 | 34 |
+| startup | 3 | 202 | 164 |
+| range_ratio | 6 | 197 | 50 |
+| power | 2 | 35 | 14 |
+| the three faults' reruns | 10 | 365 | 78 |
+| all run folders | 177 | 10,983 | 1,242 |
+| model (command bench, its three decks) | 3 | 190 | 111 |
+
+The whole run took 276 s, against 2,060 s for the d56f6be run, and ended in SIGNOFF PASS with every fault caught. range_ratio now runs seven codes in place of one (W3 of the review), and startup keeps its gmin stepping.
+
+Every row at every corner, in three runs: d56f6be (as above), the levers alone (`signoff run signoff/tia.toml -j 6` on the tree whose circuits, benches and layout are those of 292f2c5, other work sharing the machine) and the levers with the redrawn feedback wiring (the 14cbd4f run above). A stretch row has the figure of its binding row and is left out.
+
+| row | unit | where | d56f6be | levers | levers and W2 |
+|---|---|---|---|---|---|
+| function | % | tt | 0.8411 | 0.6462 | 0.6422 |
+| function | % | ss_cold | 0.7976 | 0.6026 | 0.5993 |
+| function | % | ff_hot | 3.477 | 3.681 | 3.686 |
+| startup | µs | tt | 46.3 | 46.3 | 46.3 |
+| startup | µs | ss_cold | 59.1 | 59.1 | 59.1 |
+| startup | µs | ff_hot | 38.2 | 38.2 | 38.2 |
+| transimpedance | kΩ | tt | 1.989 | 1.989 | 1.989 |
+| transimpedance | kΩ | ss_cold | 1.995 | 1.995 | 1.995 |
+| transimpedance | kΩ | ff_hot | 2.075 | 2.076 | 2.076 |
+| lower_edge | kHz | tt, -40 °C | 8.54 | 8.54 | 8.54 |
+| lower_edge | kHz | tt, 125 °C | 7.225 | 7.225 | 7.225 |
+| lower_edge | kHz | ss_cold, -40 °C | 6.295 | 6.295 | 6.295 |
+| lower_edge | kHz | ss_cold, 125 °C | 5.23 | 5.23 | 5.23 |
+| lower_edge | kHz | ff_hot, -40 °C | 12.37 | 12.37 | 12.37 |
+| lower_edge | kHz | ff_hot, 125 °C | 10.35 | 10.35 | 10.35 |
+| upper_edge | MHz | tt, -40 °C | 52.04 | 52.04 | 52.07 |
+| upper_edge | MHz | tt, 125 °C | 37.4 | 37.39 | 37.48 |
+| upper_edge | MHz | ss_cold, -40 °C | 39.26 | 39.26 | 39.39 |
+| upper_edge | MHz | ss_cold, 125 °C | 28.67 | 28.67 | 28.79 |
+| upper_edge | MHz | ff_hot, -40 °C | 66.26 | 66.26 | 66.06 |
+| upper_edge | MHz | ff_hot, 125 °C | 47.66 | 47.65 | 47.58 |
+| ota_phase_margin | ° | tt, -40 °C | 74.83 | 74.84 | 74.2 |
+| ota_phase_margin | ° | tt, 125 °C | 71.37 | 71.39 | 70.85 |
+| ota_phase_margin | ° | ss_cold, -40 °C | 83.08 | 83.08 | 82.46 |
+| ota_phase_margin | ° | ss_cold, 125 °C | 78.67 | 78.67 | 78.17 |
+| ota_phase_margin | ° | ff_hot, -40 °C | 65.34 | 65.34 | 64.7 |
+| ota_phase_margin | ° | ff_hot, 125 °C | 63.08 | 63.08 | 62.53 |
+| cmfb_phase_margin | ° | tt, -40 °C | 80.96 | 80.97 | 80.99 |
+| cmfb_phase_margin | ° | tt, 125 °C | 71.37 | 71.39 | 71.4 |
+| cmfb_phase_margin | ° | ss_cold, -40 °C | 88.87 | 88.87 | 88.89 |
+| cmfb_phase_margin | ° | ss_cold, 125 °C | 78.8 | 78.8 | 78.82 |
+| cmfb_phase_margin | ° | ff_hot, -40 °C | 71.81 | 71.81 | 71.83 |
+| cmfb_phase_margin | ° | ff_hot, 125 °C | 63.61 | 63.61 | 63.62 |
+| servo_phase_margin | ° | tt, -40 °C | 76.84 | 76.84 | 76.84 |
+| servo_phase_margin | ° | tt, 125 °C | 77.86 | 77.86 | 77.86 |
+| servo_phase_margin | ° | ss_cold, -40 °C | 76.6 | 76.6 | 76.6 |
+| servo_phase_margin | ° | ss_cold, 125 °C | 77.7 | 77.7 | 77.7 |
+| servo_phase_margin | ° | ff_hot, -40 °C | 77.22 | 77.22 | 77.22 |
+| servo_phase_margin | ° | ff_hot, 125 °C | 78.13 | 78.13 | 78.13 |
+| noise | pA/√Hz | tt, 125 °C | 9.111 | 9.111 | 9.112 |
+| noise | pA/√Hz | ss_cold, 125 °C | 9.246 | 9.246 | 9.246 |
+| noise | pA/√Hz | ff_hot, 125 °C | 9.094 | 9.096 | 9.096 |
+| hd3 | dBc | ss_cold | -63.38 | -63.23 | -63.23 |
+| offset | mV | ss_cold, mean ± 3σ of 100 | 3.904 | 3.904 | 3.904 |
+| offset | mV | ss_cold, mean ± 3σ of 100 | 3.904 | 3.904 | 3.904 |
+| offset_yield |  | ss_cold, mean of 100 | 1 | 1 | 1 |
+| power | mW | tt | 3.283 | 3.283 | 3.283 |
+| model_noise | dB | tt | 0.07696 | 0.07696 | 0.07694 |
+| short_function | % | tt | 0.9498 | 0.7549 | 0.7519 |
+| short_function | % | ss_cold | 0.5899 | 0.418 | 0.418 |
+| short_function | % | ff_hot | 3.705 | 3.909 | 3.913 |
+| range_switch | µs | tt | 0.465 | 0.465 | 0.465 |
+| range_switch | µs | ss_cold | 0.465 | 0.465 | 0.465 |
+| range_switch | µs | ff_hot | 0.465 | 0.465 | 0.465 |
+| short_transimpedance | kΩ | tt, -40 °C | 0.9724 | 0.9724 | 0.9724 |
+| short_transimpedance | kΩ | tt, 125 °C | 1.038 | 1.038 | 1.038 |
+| short_transimpedance | kΩ | ss_cold, -40 °C | 0.9983 | 0.9983 | 0.9983 |
+| short_transimpedance | kΩ | ss_cold, 125 °C | 1.034 | 1.034 | 1.034 |
+| short_transimpedance | kΩ | ff_hot, -40 °C | 0.9763 | 0.9763 | 0.9763 |
+| short_transimpedance | kΩ | ff_hot, 125 °C | 1.04 | 1.04 | 1.04 |
+| range_ratio |  | tt, -40 °C | 0.4993 | 0.4988 | 0.4988 |
+| range_ratio |  | tt, 125 °C | 0.4999 | 0.5009 | 0.5009 |
+| range_ratio |  | ss_cold, -40 °C | 0.5005 | 0.5026 | 0.5026 |
+| range_ratio |  | ss_cold, 125 °C | 0.4997 | 0.5017 | 0.5017 |
+| range_ratio |  | ff_hot, -40 °C | 0.4993 | 0.4983 | 0.4983 |
+| range_ratio |  | ff_hot, 125 °C | 0.5009 | 0.5011 | 0.5011 |
+| short_lower_edge | kHz | tt, -40 °C | 4.678 | 4.678 | 4.678 |
+| short_lower_edge | kHz | tt, 125 °C | 3.943 | 3.943 | 3.943 |
+| short_lower_edge | kHz | ss_cold, -40 °C | 3.427 | 3.427 | 3.427 |
+| short_lower_edge | kHz | ss_cold, 125 °C | 2.831 | 2.831 | 2.831 |
+| short_lower_edge | kHz | ff_hot, -40 °C | 6.852 | 6.852 | 6.852 |
+| short_lower_edge | kHz | ff_hot, 125 °C | 5.711 | 5.711 | 5.711 |
+| short_upper_edge | MHz | tt, -40 °C | 60.32 | 60.32 | 60.96 |
+| short_upper_edge | MHz | tt, 125 °C | 43.66 | 43.65 | 43.95 |
+| short_upper_edge | MHz | ss_cold, -40 °C | 44.47 | 44.47 | 44.94 |
+| short_upper_edge | MHz | ss_cold, 125 °C | 32.46 | 32.46 | 32.7 |
+| short_upper_edge | MHz | ff_hot, -40 °C | 79.95 | 79.95 | 80.3 |
+| short_upper_edge | MHz | ff_hot, 125 °C | 58.45 | 58.45 | 58.57 |
+| short_ota_phase_margin | ° | tt, -40 °C | 77.3 | 77.3 | 76.47 |
+| short_ota_phase_margin | ° | tt, 125 °C | 74.44 | 74.44 | 73.74 |
+| short_ota_phase_margin | ° | ss_cold, -40 °C | 84.64 | 84.64 | 83.79 |
+| short_ota_phase_margin | ° | ss_cold, 125 °C | 81.87 | 81.87 | 81.18 |
+| short_ota_phase_margin | ° | ff_hot, -40 °C | 68.99 | 68.99 | 68.18 |
+| short_ota_phase_margin | ° | ff_hot, 125 °C | 65.91 | 65.91 | 65.22 |
+| short_noise | pA/√Hz | tt, 125 °C | 13.22 | 13.22 | 13.23 |
+| short_noise | pA/√Hz | ss_cold, 125 °C | 13.44 | 13.44 | 13.44 |
+| short_noise | pA/√Hz | ff_hot, 125 °C | 13.14 | 13.14 | 13.14 |
+| short_hd3 | dBc | ss_cold | -60.74 | -60.74 | -60.75 |
+| short_power | mW | tt | 4.136 | 4.136 | 4.136 |
+
+Most figures are equal to the last digit or move by less than their run-to-run noise. These moved further, each for a reason we could show.
+
+- function and short_function moved by 0.2 percentage points, down where the channel's gain is under its target (tt, ss_cold) and up at ff_hot, where it is over. The old figures carried the 0.2 % loss of backward Euler after the harness's breakpoint and of linearizing, described above, and the new ones agree with the ac analysis at 2 MHz within 0.02 %. The residual now comes from the operating point with the tone on and agrees with the old 300 µs figure within 0.03 mV.
+- hd3 in the long range moved by 0.15 dB, because the old window caught the servo's tail (above).
+- range_ratio judges the worst of codes 0, 1, 2, 4, 8 and 15 and the searched code (W3). At the searched code it reads what it read before within 0.00008 (ratio_searched in each run's post.log).
+- The OTA loop's margins fell by 0.5 to 0.8° and the short range's upper edge rose by up to 1 % with the redrawn wiring, whose wider metal adds about 70 fF to each virtual ground. The core's own margins fell by the same amount (`signoff run signoff/tia_core.toml`, 64.1 to 63.6° in the long range and 66.7 to 66.0° in the short one at ff_hot, 125 °C).
+
+## Wiring of the feedback networks
+
+The drawn networks' series wiring was about 89 Ω for A and 96 Ω for B on side n, from the rfb block's in pad through the four main segments to its out pad, and through the main switch for B. Most of it was 0.4 µm m2 links and single via1 and via2 cuts, about 6 % of a network, which capacitance-only extraction cannot see. The segments are now joined by lanes of m3 and m4 along the main row, each head taking a via1 array on its own m1 pad and an m2 riser to its lane, with via2 and via3 arrays where the two meet. The in and main straps come down onto the first segments on m3 between the switch columns and wider on m4, and every stripe of B's main switch has a column of via1 up to one m2 plate for the sources and one for the drains.
+
+A first version ran two lanes over the segments' bodies and covered 50 to 85 % of each body with m3 and m4, 62 % on average for A and 76 % for B. Metal over some matched poly resistors and not others upsets their matching through stress and hydrogen passivation, here between the two networks whose ratio range_ratio judges, so the lanes were moved below and above the bodies. Nothing of ours now lies over a resistor body in the main row or either trim row, only the kit's own head contacts, which are alike on every unit. The gain_trim straps cross the main row on m2 and the trim rows on m3 in the 0.48 µm gaps between units, and the core's cmc riser, now 0.3 µm wide, runs in the gap that all three rows leave on the axis. Before this change the straps and the cmc riser crossed segments 8 and 9 and trim units 13 to 18 as well.
+
+| network | before, Ω | after, side n, Ω | after, side p, Ω |
+|---|---|---|---|
+| A | 88.7 | 3.86 | 3.92 |
+| B | 95.8 | 4.38 | 4.40 |
+| B - A | 7.1 | 0.52 | 0.48 |
+
+These come from a solve of the drawn m1 to m4 and via1 to via3 of build/layout/tia_core.gds on a 0.05 µm grid, at the kit's typical sheet and via resistances (the first resistance block of the extract style in sky130A.tech: m1 and m2 0.125 Ω/sq, m3 and m4 0.047 Ω/sq, 4.5 Ω a via1 cut, 3.41 Ω a via2 or via3 cut), with the resistor heads and the switch's stripes as terminals (scratch script, not kept). Side p is the mirror of side n except for its two top lanes. The figures are at typical metal and room temperature, and the trim branches' wiring, which a code adds in parallel, was not computed. `signoff run signoff/tia_core.toml` passed with the new wiring in a clean clone of 14cbd4f: DRC clean, LVS 201 devices and 16 ports, both core rows met and the layout's fault caught, at 42,324 µm² as before.
