@@ -23,7 +23,7 @@ A differential current that enters inp and leaves inn gives `v(outp) - v(outn) =
 
 ## Results
 
-Every binding row of the specification and every row of the project is met with the core extracted from its layout, in both ranges. The figures below are from one run of `signoff run signoff/tia.toml` and one of `signoff run signoff/tia_core.toml` on 2026-12-20, in a clean checkout of commit 14cbd4f. The servo and the bias tree are still schematics, so signoff labels the channel's rows "met on the schematic". Both runs ended in SIGNOFF PASS. The channel's run met all 25 rows and caught its three planted faults, and the core's run was DRC clean, matched LVS (201 devices, 16 ports), met both core rows and caught the layout's fault. CI_SENTENCE A row that runs at both temperature ends gives its typical figure at tt as -40 °C / 125 °C.
+Every binding row of the specification and every row of the project is met with the core extracted from its layout, in both ranges. The figures below are from one run of `signoff run signoff/tia.toml` and one of `signoff run signoff/tia_core.toml` on 2026-12-20, in a clean checkout of commit 14cbd4f. The servo and the bias tree are still schematics, so signoff labels the channel's rows "met on the schematic". Both runs ended in SIGNOFF PASS. The channel's run met all 25 rows and caught its three planted faults, and the core's run was DRC clean, matched LVS (201 devices, 16 ports), met both core rows and caught the layout's fault. `.ci/run` on a clean clone of commit 58fb494, whose circuits, benches and layout are those of 14cbd4f, printed the same figures, every one. A row that runs at both temperature ends gives its typical figure at tt as -40 °C / 125 °C.
 
 | row | figure | limit | tt | worst corner | met |
 |---|---|---|---|---|---|
@@ -135,4 +135,4 @@ The project needs ngspice, Magic, Netgen and KLayout with the sky130A kit under 
 | `make sweep-codes` | Z at 1 MHz at all 16 trim codes at tt, ss_cold and ff_hot, into `doc/sweeps/codes.md` |
 | `make sweep-leak` | the leakage residual against 0 to 100 µA at ss_cold in both ranges, into `doc/sweeps/leak.md` |
 
-CI_TIME `.ci/run` installs make with apt (and Debian's ngspice, Magic, Netgen or KLayout only where the machine lacks its own), installs the Python packages with pip, stops with a message naming any tool that is still missing, and calls `make test`. The locked limits are `signoff/tia.limits.toml` and `signoff/tia_core.limits.toml`, copied unchanged. `signoff/tia.toml` adds the cells, benches and simulator settings of the whole channel, and `signoff/tia_core.toml` those of the drawn core alone (DRC, LVS, the core_loop bench and the layout's planted fault, `tests/faults/`). Benches are plain ngspice decks in `benches/`, and `argbeat/post.py` reads the data files that some of them write (channel error in either range, HD3, band edges, input noise at 1 MHz, settling after a range change, the range ratio over trim codes and loop gain from a pair of Tian probes). Every deck but startup's takes its operating-point guesses from `benches/nodeset.inc` (or `nodeset_core.inc`), without which each operating point of the extracted channel needs gmin stepping. The codes bench is used by `make sweep-codes` alone and the leakage_step bench by `make plots` alone, and no row names either, so `signoff run` leaves them out. `argbeat/sweeps.py` writes the sweep tables from the logs of `signoff sim`. `signoff/tia.toml` also holds the project's own rows for the short range and lists three planted faults of `tests/faults/`: a bias mirror ten times too wide, caught by the power row, the servo's integrating capacitor at a tenth of its value, caught by the noise row at ff_hot, 125 °C, and network B's bit-1 gate wired to gain_trim2 in the schematic and the layout alike, caught by range_ratio.
+A whole `.ci/run` takes about 7 minutes on 8 cores (409 s for commit 58fb494, 89 s of it pytest). `signoff run signoff/tia.toml -j 2` held to two cores took 752 s, so CI should take about a quarter of an hour on a machine with 2 cores, which was not run in full. `.ci/run` installs make with apt (and Debian's ngspice, Magic, Netgen or KLayout only where the machine lacks its own), installs the Python packages with pip, stops with a message naming any tool that is still missing, and calls `make test`. The locked limits are `signoff/tia.limits.toml` and `signoff/tia_core.limits.toml`, copied unchanged. `signoff/tia.toml` adds the cells, benches and simulator settings of the whole channel, and `signoff/tia_core.toml` those of the drawn core alone (DRC, LVS, the core_loop bench and the layout's planted fault, `tests/faults/`). Benches are plain ngspice decks in `benches/`, and `argbeat/post.py` reads the data files that some of them write (channel error in either range, HD3, band edges, input noise at 1 MHz, settling after a range change, the range ratio over trim codes and loop gain from a pair of Tian probes). Every deck but startup's takes its operating-point guesses from `benches/nodeset.inc` (or `nodeset_core.inc`), without which each operating point of the extracted channel needs gmin stepping. The codes bench is used by `make sweep-codes` alone and the leakage_step bench by `make plots` alone, and no row names either, so `signoff run` leaves them out. `argbeat/sweeps.py` writes the sweep tables from the logs of `signoff sim`. `signoff/tia.toml` also holds the project's own rows for the short range and lists three planted faults of `tests/faults/`: a bias mirror ten times too wide, caught by the power row, the servo's integrating capacitor at a tenth of its value, caught by the noise row at ff_hot, 125 °C, and network B's bit-1 gate wired to gain_trim2 in the schematic and the layout alike, caught by range_ratio.

@@ -205,7 +205,7 @@ Each bench's seconds, summed over its run folders, before (the d56f6be run above
 | all run folders | 177 | 10,983 | 1,242 |
 | model (command bench, its three decks) | 3 | 190 | 111 |
 
-The whole run took 276 s, against 2,060 s for the d56f6be run, and ended in SIGNOFF PASS with every fault caught. range_ratio now runs seven codes in place of one (W3 of the review), and startup keeps its gmin stepping.
+The whole run took 276 s, against 2,060 s for the d56f6be run, and ended in SIGNOFF PASS with every fault caught. `signoff run signoff/tia.toml -j 2` in a clean clone of 14cbd4f, held to two cores with `taskset` while other simulations ran on the rest, took 752 s (1,284 s of ngspice), against 97 minutes for a clean clone of d56f6be on two cores alone. `.ci/run` on a clean clone of 58fb494 (the same circuits, benches and layout) with an empty HOME took 409 s on 8 cores: 322 tests passed in 89 s, both configurations ended in SIGNOFF PASS with every figure equal to the 14cbd4f runs, and the channel's run folders held 1,237 s of ngspice. The last recorded CI run before the change, of b920180, took 2,128 s. range_ratio now runs seven codes in place of one (W3 of the review), and startup keeps its gmin stepping.
 
 Every row at every corner, in three runs: d56f6be (as above), the levers alone (`signoff run signoff/tia.toml -j 6` on the tree whose circuits, benches and layout are those of 292f2c5, other work sharing the machine) and the levers with the redrawn feedback wiring (the 14cbd4f run above). A stretch row has the figure of its binding row and is left out.
 
