@@ -14,8 +14,9 @@ echo servo_vint = $&v(xdut.xservo.vint)
 let offset_op = 1000 * (v(outp) - v(outn))
 echo offset_op_mv = $&offset_op
 
-* Codes 0, 1, 2, 4, 8 and 15 turn on each bit of network B alone, and the
-* searched code is the one in use. The post takes the worst ratio of them.
+* Codes 1, 2, 4 and 8 turn on one bit of network B each, 0 and 15 none and
+* all, and the searched code is the one in use. The post takes the worst
+* ratio of them.
 set supply = $&v(vdd)
 echo code z_long z_short searched > range_ratio.txt
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
