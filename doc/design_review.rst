@@ -308,3 +308,8 @@ The short range as signed off was read from its benches, measurements, layout an
      - minor
      - The datasheet quotes both ranges under the same conditions, and its application note compares the upper edges at tt, -40 °C.
      - ``doc/datasheet.md``.
+   * - W5
+     - The documents left the ADC load's connection unsaid, gave 0.8 Vpp full scale at every frequency and placed the leakage range at ss_cold alone.
+     - minor
+     - Each is now stated as it holds.
+     - README, ``doc/datasheet.md``.

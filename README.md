@@ -19,7 +19,7 @@ argbeat-tia is the beat-frequency receive channel of an automotive FMCW radar on
                   bias: mirror tree <---- ibias (10 uA)
 ```
 
-A differential current that enters inp and leaves inn gives `v(outp) - v(outn) = 2 kΩ · i` in the long range and `1 kΩ · i` in the short one. Each side has two equal feedback networks, A and B, each a main resistor with a 4-bit parallel trim, 1 kΩ at the nominal code. A is always in. B is switched in by short_range at the virtual-ground end, so the feedback halves and the one trim code found at 27 °C serves both ranges. The servo senses the outputs, integrates on a MIM capacitor and injects the correcting current into the virtual grounds, so the lower band edge sits near 8 kHz and 50 µA of leakage leaves a fraction of a millivolt on the output.
+A differential current that enters inp and leaves inn gives `v(outp) - v(outn) = 2 kΩ · i` in the long range and `1 kΩ · i` in the short one. Each side has two equal feedback networks, A and B, each a main resistor with a 4-bit parallel trim, 1 kΩ at the nominal code. A is always in. B is switched in by short_range at the virtual-ground end, so the feedback halves and the one trim code found at 27 °C serves both ranges. The servo senses the outputs, integrates on a MIM capacitor and injects the correcting current into the virtual grounds, so the lower band edge sits near 8 kHz and 50 µA of leakage leaves under 0.5 mV on the output at the three sign-off corners (the run of the Results) and 3.05 mV at ss, 1.62 V, 125 °C (the crossed-corner run on the schematic in `doc/design_notes.md`).
 
 ## Results
 
@@ -79,7 +79,7 @@ bash .ci/run
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | mixer current; virtual ground, common mode follows the output's |
-| outp, outn | output | to the ADC; 0.8 Vpp differential full scale |
+| outp, outn | output | to the ADC, 2 pF between outp and outn; 0.8 Vpp differential full scale at 1 MHz |
 | vcm | input | output common-mode reference from the ADC, nominally vdd/2; draws no DC current |
 | ibias | input | reference current, 10 µA sourced into the pin |
 | gain_trim0 to gain_trim3 | input | static gain trim code, CMOS levels; code 8 is nominal |
@@ -90,7 +90,7 @@ bash .ci/run
 | long range | low | 2.0 kΩ | 3.28 mW | 9.11 pA/√Hz |
 | short range | high | 1.0 kΩ | 4.14 mW | 13.2 pA/√Hz |
 
-short_range is static while a chirp runs and changes between chirps. A change settles within about half a microsecond with the leakage nulled (range_switch bench, 0.47 µs at every corner in the run of the Results), because the servo's injected current stays where it was. In the short range the OTA's output sinks take 0.25 mA more a side, so that 0.8 Vpp at 20 MHz into 500 Ω of feedback does not clip.
+short_range is static while a chirp runs and changes between chirps. A change settles within about half a microsecond with the leakage nulled (range_switch bench, 0.47 µs at every corner in the run of the Results), because the servo's injected current stays where it was. In the short range the OTA's output sinks take 0.25 mA more a side for the 500 Ω of feedback. A 0.8 Vpp output at 20 MHz fails in both ranges. It comes out compressed and strongly distorted, because the OTA has little loop gain left at the top of the band.
 
 The trim code is chosen at 27 °C for a 2.0 kΩ transimpedance at 1 MHz and held over temperature, as a production trim would be. Every bench that judges gain runs the same search first (`benches/trim_search.ctl`), in the long range, and then sets the range it runs in.
 

@@ -33,7 +33,7 @@ A differential current that enters inp and leaves inn gives `v(outp) - v(outn) =
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | mixer current into virtual grounds; the input common mode follows the output's |
-| outp, outn | output | to the ADC; 0.8 Vpp differential full scale around vcm |
+| outp, outn | output | to the ADC; 0.8 Vpp differential full scale at 1 MHz, around vcm |
 | vcm | input | output common-mode reference, nominally vdd/2; draws no DC current |
 | ibias | input | 10 µA reference current, sourced into the pin |
 | gain_trim0 to gain_trim3 | input | static gain trim code, CMOS levels; code 8 is nominal |
@@ -55,10 +55,12 @@ Both networks of a side are the same 1 kΩ with the same 4-bit trim, so the code
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 °C |
 | source | passive mixer, 2 kΩ differential with 1 pF a side |
-| load | ADC, 2 pF differential |
+| load | ADC, 2 pF differential, as one capacitor between outp and outn |
 | leakage current | up to 50 µA differential at the beat of the TX-to-RX path (about 2 kHz for 100 ps) |
 | trim | code found at 27 °C for 2.0 kΩ at 1 MHz in the long range, then held; it is a static input |
 | range | static while a chirp runs |
+
+Capacitance from each output to ground loads the common-mode loop, which the floating 2 pF does not. Sampling capacitors of 4 pF a side (the same 2 pF differentially) fail the 55° common-mode phase margin at ff_hot.
 
 No logic acts while the channel runs. The trim code is a static input set once after the 27 °C search, and the range gates in the feedback network are static CMOS gates of a static input, so the specification's checks on logic (a self-checking bench, a reset test and a routed flow) have nothing to judge here.
 
@@ -90,7 +92,7 @@ Over the three sign-off corners: tt (1.8 V, typical passives), ss_cold (ss, 1.62
 | output offset after the servo | 100 mismatch samples, ss_cold, 50 µA of leakage, mean ± 3σ | -3.49 | | 3.90 | | mV | A |
 | gain and common-mode yield | the same samples, Z within 10 % and common mode within 50 mV | 100 | | | | % | A |
 | leakage residual | 50 µA, with a 2 MHz tone on | -0.24 (ff_hot) | 0.21 | 0.42 (ss_cold) | -0.24 to 0.42 | mV | A |
-| leakage range | residual under 1 mV, ss_cold | 60 | | | 60 | µA | D |
+| leakage range | residual under 1 mV, ss_cold (less at ss, 1.62 V, 125 °C, see below) | 60 | | | 60 | µA | D |
 | leakage left at 2 kHz | 50 µA tone, against its unnulled 100 mV | -15.6 (ff_hot) | -13.7 | -11.5 (ss_cold) | | dB | C |
 | channel error | 2 MHz tone with 50 µA of leakage, larger of gain error and residual | 0.60 (ss_cold) | 0.64 | 3.69 (ff_hot) | 0.42 to 3.91 | % | A |
 | settling from power-up | supply ramp of 10 µs, leakage present | 38.2 (ff_hot) | 46.3 | 59.1 (ss_cold) | | µs | A |
@@ -104,7 +106,7 @@ Over the three sign-off corners: tt (1.8 V, typical passives), ss_cold (ss, 1.62
 | target SNR after the range FFT | bicycle of 2 m² at 100.05 m (12 nA) | 12.2 (ff_hot) | 13.2 | 14.5 (ss_cold) | | dB | C |
 | model against transistors | output noise, 100 kHz to 20 MHz | | 0.08 | 0.09 (ss_cold) | | dB | C |
 
-HD3 at 0.8 Vpp is -63.2 dBc at ss, 1.62 V, -40 °C, where the specification holds it, and -63.7 dBc at ff_hot. In the short range the output stage drives 500 Ω of feedback a side and HD3 rises to -60.7 dBc at ss_cold and -59.1 dBc at ff_hot, so plan the ADC's full scale in that range with ff_hot in mind. The leakage range is set by the injection stage, which runs out of current between 60 and 70 µA at ss_cold in either range. Past that point the residual grows quickly, to 5.8 mV at 80 µA and 35.7 mV at 100 µA in the long range, and to 4.3 and 19.1 mV in the short range, where the same current error meets half the gain.
+HD3 at 0.8 Vpp is -63.2 dBc at ss, 1.62 V, -40 °C, where the specification holds it, and -63.7 dBc at ff_hot. In the short range the output stage drives 500 Ω of feedback a side and HD3 rises to -60.7 dBc at ss_cold and -59.1 dBc at ff_hot, so plan the ADC's full scale in that range with ff_hot in mind. The leakage range is set by the injection stage, which runs out of current between 60 and 70 µA at ss_cold in either range. Past that point the residual grows quickly, to 5.8 mV at 80 µA and 35.7 mV at 100 µA in the long range, and to 4.3 and 19.1 mV in the short range, where the same current error meets half the gain. The range ends sooner at ss, 1.62 V, 125 °C, where 50 µA already leaves 3.05 mV (crossed-corner run on the schematic at commit 5b59fe5, in `doc/design_notes.md`).
 
 ## Typical curves
 
